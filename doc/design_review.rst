@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases through the plan on paper and reported only faults that they
+could show. A second reading of the plan added cases C1 to C5. Each finding is listed
+below with its failing case, its severity, the fix, and the test or run that covers
+it. Where the covering part is not built yet, the finding is on the pending list
+(``signoff/pending``).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A fully steered ring carries both control currents (about 100 uA) and runs
+       near fs, so the modulo-32 advance wraps and twice full scale reads as a small
+       or reversed code.
+     - Serious
+     - ``vco_bias`` clamps the starve current and adds a keep-alive current. The
+       encoder raises OVR below 3 codes and clamps CODE.
+     - ``tune`` at every corner with +-0.8 and +-2.0 V, held by the project rows
+       ``overload_fast``, ``overload_starved_low`` and ``overload_starved_high``.
+       The encoder's overload sequences and the whole-macro runs at +-0.6 and
+       +-1.0 V are not built yet (pending).
+   * - R2
+     - A crossed 16-stage ring has a stable state with p equal to n in every stage,
+       and a preset of one stage leaves extra edges after a short EN-low pulse.
+     - Serious
+     - EN low presets every stage to the alternating pattern with one edge. EN must
+       be low while a supply ramps and for at least 10 ns each time it falls.
+     - ``startup`` starts from the stuck state set by ``.ic`` and restarts after a
+       10 ns EN-low pulse, at both ends of the full scale and every corner.
+   * - R3
+     - With an encoder of about 80 flip-flops the whole part draws more than
+       3.2 mW.
+     - Serious
+     - The power row holds the transistor macro. The encoder's power is reported
+       beside it and the sum is stated in the datasheet.
+     - ``convert`` at tt gives the macro's power. The flow's power report is not
+       built yet (pending), so this finding stays open.
+   * - R4
+     - The benches exceed the 30-minute CI aim.
+     - Serious
+     - Frequencies from interpolated crossings of all 32 phases in short windows,
+       record lengths fixed after a timed whole-macro run, faults aimed at short
+       benches.
+     - The timed runs are recorded in the design notes.
+   * - R5
+     - VALID ignored EN, clock gaps and the first difference after reset.
+     - Minor
+     - Two-flop EN synchroniser, VALID low while EN is low and through start-up.
+     - Encoder bench and reset test, not built yet (pending).
+   * - R6
+     - The 128-sample SNDR moves by up to 6 dB with the rings' start phase.
+     - Minor
+     - Band edge fs/32 (bins 1 to 4), fixed start conditions, linearity target
+       1.2%.
+     - ``convert`` starts every corner at the same EN time and sine phase. The SNDR
+       measurement is tested against an ideal quantizer and a known cubic
+       (``tests/test_spectrum.py``, ``tests/test_phases.py``).
+   * - R7
+     - The start-up figure could pass with the transconductor still off.
+     - Minor
+     - The figure needs both rings within 2% of their settled frequency. The bias
+       stays on while EN is low, and series switches open the tail drains.
+     - ``startup`` at every corner, with IA and IB saved in its record.
+   * - R8
+     - A three-input detector on Q and its complement fires a second boundary on a
+       single bubble.
+     - Minor
+     - Circular three-input majority before the thermometer is formed.
+     - The Python decoder applies it, and ``tests/test_phases.py`` checks every
+       single bubble. The RTL encoder is not built yet (pending).
+   * - R9
+     - The sampler output settles about 0.95 ns after CLK falls at the slow corner.
+     - Minor
+     - QA and QB must settle within 1.0 ns, and the flow takes its input delays
+       from transistor runs.
+     - Project row ``sampler_settling`` on ``convert`` at every corner. The flow is
+       not built yet (pending).
+   * - R10
+     - Different time steps in the model's curves and the transistor records moved
+       the gain by up to 0.8%.
+     - Minor
+     - The same 10 ps step in both, and the gain from the slope through five levels.
+     - ``codes`` uses a 10 ps step. The model is not built yet (pending).
+   * - C1
+     - A starved ring at 45 MHz advances 2.88 codes, which the encoder reads as 3 in
+       most samples, so OVR stays low in a deep overload.
+     - Serious
+     - OVR at 3 codes or fewer, and no ring below 70 MHz in range at any corner.
+     - Project row ``ring_in_range_low`` on ``tune`` at every corner. The encoder
+       threshold is not built yet (pending).
+   * - C2
+     - If CLK stops while EN is low, the synchroniser never sees EN low and VALID
+       stays high through a restart.
+     - Serious
+     - EN low clears the synchroniser, the start-up counter and VALID
+       asynchronously, with synchronous release.
+     - Encoder test with CLK stopped while EN is low, not built yet (pending).
+   * - C3
+     - The stage order and polarity of QA and QB were undefined, so the RTL and the
+       Python decoder could disagree in sign.
+     - Serious
+     - The port table defines them (README, Ports).
+     - Python decoder tests fix the convention. Replaying recorded sampler words
+       through the RTL is not built yet (pending).
+   * - C4
+     - The level shifter's worst crossing (ss, -40 C, VDD 1.08 V, VDDH 3.6 V) was
+       never run.
+     - Serious
+     - The shifter is sized for that crossing.
+     - Project row ``startup_shifter_crossing`` runs ``startup`` at ss_cold with
+       VDDH 3.6 V.
+   * - C5
+     - Encoder timing closed at 50% duty can fail at 45% or 55%.
+     - Minor
+     - Constrain QA and QB for a 0.9 ns low phase (setup) and a 0.9 ns high phase
+       (hold).
+     - Flow, not built yet (pending).

@@ -1,0 +1,32 @@
+"""In-band SNDR of a coherently sampled record."""
+
+import numpy as np
+import scipy.fft
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def sndr_db(codes, signal_bin, band_bins):
+    """SNDR in dB over bins 1..band_bins, with the signal in signal_bin.
+
+    The record must hold a whole number of signal periods, so no window is used.
+    DC (bin 0) is left out.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 * band_bins + 2:
+        raise SpectrumError(f"record of {codes.size} samples is too short for {band_bins} bins")
+    if not np.all(np.isfinite(codes)):
+        raise SpectrumError("record holds values that are not finite")
+    if not 1 <= signal_bin <= band_bins:
+        raise SpectrumError(f"signal bin {signal_bin} lies outside bins 1..{band_bins}")
+    power = np.abs(scipy.fft.rfft(codes - codes.mean())) ** 2
+    band = power[1:band_bins + 1]
+    signal = band[signal_bin - 1]
+    rest = band.sum() - signal
+    if signal <= 0:
+        raise SpectrumError("no signal in the signal bin")
+    if rest <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / rest))
