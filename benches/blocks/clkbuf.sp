@@ -17,6 +17,13 @@ XDRV clk clk_src vdd vss sg13g2_buf_1
 * DUT
 XCB vdd_clk vss clk ckm0 ckm1 ckm2 ckm3 ckmb0 ckmb1 ckmb2 ckmb3 clkbuf
 
+* ROUTING IMBALANCE
+* Groups 0 and 2 sit farther from the buffer, so their leaves carry 10 fF more wire.
+XWM0 ckm0 vss cparasitic C=10f
+XWB0 ckmb0 vss cparasitic C=10f
+XWM2 ckm2 vss cparasitic C=10f
+XWB2 ckmb2 vss cparasitic C=10f
+
 * LOAD, 8 SAMPLERS A GROUP
 XS0 vdd vss vdd vss ckm0 ckmb0 q0 sampler
 XS1 vdd vss vss vdd ckm0 ckmb0 q1 sampler

@@ -1,15 +1,19 @@
 * ring VCO block bench
 .include ../../spice/ring.spice
+.include ../sampler_input.spice
 
-.param ictl=50u stuck=1 en0=0 ten=10n toff=1u
+.param ictl=52.1u stuck=1 en0=0 ten=10n toff=1u
 
 * SUPPLIES AND SOURCES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
-Ictl 0 ctl {ictl}
+* The transconductor holds its output at zero while EN is low and takes about 2 ns to come up.
+Ictl 0 ctl pwl(0 {ictl*en0} {ten} {ictl*en0} {ten+2n} {ictl} {toff} {ictl} {toff+1n} 0 {toff+10n} 0 {toff+12n} {ictl})
 Rctl ctl 0 10meg
-Ika 0 ka 6u
+Xwire_ctl ctl 0 cparasitic C=20f
+Ika 0 ka 6.2u
 Rka ka 0 10meg
+Xwire_ka ka 0 cparasitic C=10f
 Ven en_src 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+80p} {vdd} {toff} {vdd} {toff+80p} 0 {toff+10n} 0 {toff+10n+80p} {vdd})
 Xenbuf en en_src vddl 0 sg13g2_buf_1
 
@@ -17,70 +21,38 @@ Xenbuf en en_src vddl 0 sg13g2_buf_1
 Xring vdd 0 ctl ka en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 ring
 
 * SAMPLER INPUTS AND ROUTING
-Xload_p0 q_p0 p0 vddl vddl 0 sg13g2_nand2_1
-Xload_p1 q_p1 p1 vddl vddl 0 sg13g2_nand2_1
-Xload_p2 q_p2 p2 vddl vddl 0 sg13g2_nand2_1
-Xload_p3 q_p3 p3 vddl vddl 0 sg13g2_nand2_1
-Xload_p4 q_p4 p4 vddl vddl 0 sg13g2_nand2_1
-Xload_p5 q_p5 p5 vddl vddl 0 sg13g2_nand2_1
-Xload_p6 q_p6 p6 vddl vddl 0 sg13g2_nand2_1
-Xload_p7 q_p7 p7 vddl vddl 0 sg13g2_nand2_1
-Xload_p8 q_p8 p8 vddl vddl 0 sg13g2_nand2_1
-Xload_p9 q_p9 p9 vddl vddl 0 sg13g2_nand2_1
-Xload_p10 q_p10 p10 vddl vddl 0 sg13g2_nand2_1
-Xload_p11 q_p11 p11 vddl vddl 0 sg13g2_nand2_1
-Xload_p12 q_p12 p12 vddl vddl 0 sg13g2_nand2_1
-Xload_p13 q_p13 p13 vddl vddl 0 sg13g2_nand2_1
-Xload_p14 q_p14 p14 vddl vddl 0 sg13g2_nand2_1
-Xload_p15 q_p15 p15 vddl vddl 0 sg13g2_nand2_1
-Xload_n0 q_n0 n0 vddl vddl 0 sg13g2_nand2_1
-Xload_n1 q_n1 n1 vddl vddl 0 sg13g2_nand2_1
-Xload_n2 q_n2 n2 vddl vddl 0 sg13g2_nand2_1
-Xload_n3 q_n3 n3 vddl vddl 0 sg13g2_nand2_1
-Xload_n4 q_n4 n4 vddl vddl 0 sg13g2_nand2_1
-Xload_n5 q_n5 n5 vddl vddl 0 sg13g2_nand2_1
-Xload_n6 q_n6 n6 vddl vddl 0 sg13g2_nand2_1
-Xload_n7 q_n7 n7 vddl vddl 0 sg13g2_nand2_1
-Xload_n8 q_n8 n8 vddl vddl 0 sg13g2_nand2_1
-Xload_n9 q_n9 n9 vddl vddl 0 sg13g2_nand2_1
-Xload_n10 q_n10 n10 vddl vddl 0 sg13g2_nand2_1
-Xload_n11 q_n11 n11 vddl vddl 0 sg13g2_nand2_1
-Xload_n12 q_n12 n12 vddl vddl 0 sg13g2_nand2_1
-Xload_n13 q_n13 n13 vddl vddl 0 sg13g2_nand2_1
-Xload_n14 q_n14 n14 vddl vddl 0 sg13g2_nand2_1
-Xload_n15 q_n15 n15 vddl vddl 0 sg13g2_nand2_1
-Xwire_p0 p0 0 cparasitic C=2f
-Xwire_p1 p1 0 cparasitic C=2f
-Xwire_p2 p2 0 cparasitic C=2f
-Xwire_p3 p3 0 cparasitic C=2f
-Xwire_p4 p4 0 cparasitic C=2f
-Xwire_p5 p5 0 cparasitic C=2f
-Xwire_p6 p6 0 cparasitic C=2f
-Xwire_p7 p7 0 cparasitic C=2f
-Xwire_p8 p8 0 cparasitic C=2f
-Xwire_p9 p9 0 cparasitic C=2f
-Xwire_p10 p10 0 cparasitic C=2f
-Xwire_p11 p11 0 cparasitic C=2f
-Xwire_p12 p12 0 cparasitic C=2f
-Xwire_p13 p13 0 cparasitic C=2f
-Xwire_p14 p14 0 cparasitic C=2f
-Xwire_p15 p15 0 cparasitic C=2f
-Xwire_n0 n0 0 cparasitic C=2f
-Xwire_n1 n1 0 cparasitic C=2f
-Xwire_n2 n2 0 cparasitic C=2f
-Xwire_n3 n3 0 cparasitic C=2f
-Xwire_n4 n4 0 cparasitic C=2f
-Xwire_n5 n5 0 cparasitic C=2f
-Xwire_n6 n6 0 cparasitic C=2f
-Xwire_n7 n7 0 cparasitic C=2f
-Xwire_n8 n8 0 cparasitic C=2f
-Xwire_n9 n9 0 cparasitic C=2f
-Xwire_n10 n10 0 cparasitic C=2f
-Xwire_n11 n11 0 cparasitic C=2f
-Xwire_n12 n12 0 cparasitic C=2f
-Xwire_n13 n13 0 cparasitic C=2f
-Xwire_n14 n14 0 cparasitic C=2f
-Xwire_n15 n15 0 cparasitic C=2f
+Xload_p0 p0 vddl 0 sampler_input
+Xload_p1 p1 vddl 0 sampler_input
+Xload_p2 p2 vddl 0 sampler_input
+Xload_p3 p3 vddl 0 sampler_input
+Xload_p4 p4 vddl 0 sampler_input
+Xload_p5 p5 vddl 0 sampler_input
+Xload_p6 p6 vddl 0 sampler_input
+Xload_p7 p7 vddl 0 sampler_input
+Xload_p8 p8 vddl 0 sampler_input
+Xload_p9 p9 vddl 0 sampler_input
+Xload_p10 p10 vddl 0 sampler_input
+Xload_p11 p11 vddl 0 sampler_input
+Xload_p12 p12 vddl 0 sampler_input
+Xload_p13 p13 vddl 0 sampler_input
+Xload_p14 p14 vddl 0 sampler_input
+Xload_p15 p15 vddl 0 sampler_input
+Xload_n0 n0 vddl 0 sampler_input
+Xload_n1 n1 vddl 0 sampler_input
+Xload_n2 n2 vddl 0 sampler_input
+Xload_n3 n3 vddl 0 sampler_input
+Xload_n4 n4 vddl 0 sampler_input
+Xload_n5 n5 vddl 0 sampler_input
+Xload_n6 n6 vddl 0 sampler_input
+Xload_n7 n7 vddl 0 sampler_input
+Xload_n8 n8 vddl 0 sampler_input
+Xload_n9 n9 vddl 0 sampler_input
+Xload_n10 n10 vddl 0 sampler_input
+Xload_n11 n11 vddl 0 sampler_input
+Xload_n12 n12 vddl 0 sampler_input
+Xload_n13 n13 vddl 0 sampler_input
+Xload_n14 n14 vddl 0 sampler_input
+Xload_n15 n15 vddl 0 sampler_input
 
 * INITIAL STATE
 * stuck=1 gives the stable state with P equal to N in every stage, stuck=0 the preset pattern.
@@ -107,13 +79,13 @@ save v(vdd) i(vdd) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v
 
 * RUN TABLE
 * Runs 0 to 4 start from the stuck state with EN low for 10 ns, and run 2 also gets a 10 ns
-* EN-low pulse at 45 ns. Runs 5 and 6 start enabled from the preset pattern, because at
-* keep-alive current the bias rails take about 100 ns to come down from the supplies.
-compose cur values 30e-6 40e-6 50e-6 60e-6 70e-6 0 100e-6
+* EN-low pulse at 45 ns. Runs 5 and 6 start enabled from the preset pattern, at the starved
+* current of a +-0.8 V input and at the fast current of +-2 V, and give frequencies only.
+compose cur values 32.2e-6 42.2e-6 52.1e-6 62.1e-6 72.0e-6 13.1e-6 105.8e-6
 compose stk values 1 1 1 1 1 0 0
 compose enh values 0 0 0 0 0 1 1
 compose tend values 45e-9 45e-9 85e-9 45e-9 45e-9 100e-9 25e-9
-compose wbeg values 25e-9 25e-9 25e-9 25e-9 25e-9 30e-9 5e-9
+compose wbeg values 25e-9 25e-9 25e-9 25e-9 25e-9 20e-9 5e-9
 compose wend values 45e-9 45e-9 45e-9 45e-9 45e-9 100e-9 25e-9
 compose tpul values 1e-6 1e-6 45e-9 1e-6 1e-6 1e-6 1e-6
 let freq = vector(7)
@@ -183,6 +155,9 @@ while run < 7
   if run = 2
     let passes = 2
   end
+  if run > 4
+    let passes = 0
+  end
   let pass = 0
   while pass < passes
     if pass = 0
@@ -239,7 +214,7 @@ end
 
 * FIGURES
 let fmhz = freq / 1e6
-let x = vector(5) * 10 + 30
+compose x values 32.2 42.2 52.1 62.1 72.0
 let y = fmhz[0,4]
 let xm = mean(x)
 let ym = mean(y)
@@ -250,19 +225,19 @@ let tsmax = vecmax(tstart) * 1e9
 let trns = trestart * 1e9
 if failures = 0
   let figure = fmhz[0]
-  echo "f_30_mhz = $&figure"
+  echo "f_32_mhz = $&figure"
   let figure = fmhz[1]
-  echo "f_40_mhz = $&figure"
+  echo "f_42_mhz = $&figure"
   let figure = fmhz[2]
-  echo "f_50_mhz = $&figure"
+  echo "f_52_mhz = $&figure"
   let figure = fmhz[3]
-  echo "f_60_mhz = $&figure"
+  echo "f_62_mhz = $&figure"
   let figure = fmhz[4]
-  echo "f_70_mhz = $&figure"
+  echo "f_72_mhz = $&figure"
   let figure = fmhz[5]
-  echo "f_0_mhz = $&figure"
+  echo "f_13_mhz = $&figure"
   let figure = fmhz[6]
-  echo "f_100_mhz = $&figure"
+  echo "f_106_mhz = $&figure"
   echo "ring_gain_mhz_per_ua = $&slope"
   echo "ring_linearity_pct = $&lin"
   echo "idd_ua = $&idd"
