@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Codes bench: the whole macro at five DC inputs, decoded, with the mean code per level."""
+"""Codes bench: the whole macro at five DC inputs, decoded, with the mean code per level.
+
+Each level runs as its own ngspice process from enable, so the five run side by side.
+"""
 
 import os
 import pathlib
@@ -15,51 +18,56 @@ from traphos import fit, phases, rawfile  # noqa: E402
 
 LEVELS = [-0.4, -0.2, 0.0, 0.2, 0.4]
 FIRST_READ = 28e-9
-SEGMENT = 72e-9
 SAMPLES = 32
 
 
-def simulate(run):
-    """Write the deck beside the corner's header and cells, and run ngspice."""
+def simulate(run, levels):
+    """Write one deck per level beside the corner's header and cells, and run them at once."""
     deck = (ROOT / "benches" / "codes.sp").read_text().splitlines()
-    lines = [deck[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    for line in deck[1:]:
-        if line.startswith(".include "):
-            line = ".include " + str((ROOT / "benches" / line.split()[1]).resolve())
-        lines.append(line)
-    (run / "codes.sp").write_text("\n".join(lines) + "\n")
     pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", run / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk.parent))
-    with open(run / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "codes.sp"], cwd=run, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (run / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or not (run / "codes.raw").exists():
-        raise SystemExit(f"codes: ngspice failed, see {run / 'ngspice.log'}")
+    jobs = []
+    for level in levels:
+        folder = run / f"level_{level:+.1f}"
+        folder.mkdir(exist_ok=True)
+        lines = [deck[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", f".param level={level}"]
+        for line in deck[1:]:
+            if line.startswith(".include "):
+                line = ".include " + str((ROOT / "benches" / line.split()[1]).resolve())
+            lines.append(line)
+        (folder / "codes.sp").write_text("\n".join(lines) + "\n")
+        shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+        log = open(folder / "ngspice.log", "w")
+        jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "codes.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)))
+    for folder, log, job in jobs:
+        job.wait()
+        log.close()
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        if job.returncode != 0 or "Error" in text or not (folder / "codes.raw").exists():
+            raise SystemExit(f"codes: ngspice failed, see {folder / 'ngspice.log'}")
 
 
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    simulate(run)
-    data = rawfile.read_raw(run / "codes.raw")
-    time = data["time"]
-    vdd = float(np.median(rawfile.voltage(data, "vdd")))
-    falls = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, -1)
-    rises = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, +1)
-    vin = rawfile.voltage(data, "inp") - rawfile.voltage(data, "inn")
-    qa = [rawfile.voltage(data, f"qa{i}") for i in range(phases.STAGES)]
-    qb = [rawfile.voltage(data, f"qb{i}") for i in range(phases.STAGES)]
+    simulate(run, LEVELS)
 
     means = []
-    for k, level in enumerate(LEVELS):
-        start = FIRST_READ + SEGMENT * k
-        chosen = falls[falls >= start][:SAMPLES + 1]
-        reads = np.array([rises[rises > fall][0] for fall in chosen])
-        if reads.size != SAMPLES + 1 or reads[-1] > start + SEGMENT - 1e-9:
-            raise SystemExit(f"codes: too few samples at {level} V")
+    for level in LEVELS:
+        data = rawfile.read_raw(run / f"level_{level:+.1f}" / "codes.raw")
+        time = data["time"]
+        vdd = float(np.median(rawfile.voltage(data, "vdd")))
+        falls = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, -1)
+        rises = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, +1)
+        chosen = falls[falls >= FIRST_READ][:SAMPLES + 1]
+        reads = np.array([rises[rises > fall][0] for fall in chosen if np.any(rises > fall)])
+        if reads.size != SAMPLES + 1:
+            raise SystemExit(f"codes: {reads.size} samples at {level} V, {SAMPLES + 1} needed")
+        vin = rawfile.voltage(data, "inp") - rawfile.voltage(data, "inn")
         applied = float(np.mean(np.interp(reads, time, vin)))
         if abs(applied - level) > 0.01:
             raise SystemExit(f"codes: input reads {applied:.4f} V where {level} V was applied")
+        qa = [rawfile.voltage(data, f"qa{i}") for i in range(phases.STAGES)]
+        qb = [rawfile.voltage(data, f"qb{i}") for i in range(phases.STAGES)]
         bits_a, unsettled_a = phases.sample_bits(time, qa, reads, vdd)
         bits_b, unsettled_b = phases.sample_bits(time, qb, reads, vdd)
         codes = phases.output_codes([phases.phase(w) for w in bits_a], [phases.phase(w) for w in bits_b])
