@@ -109,6 +109,18 @@ xlnb13 nb13 vdd 0 sampler_input
 xlnb14 nb14 vdd 0 sampler_input
 xlnb15 nb15 vdd 0 sampler_input
 
+* PRESET STATE
+* EN starts low, so the rings begin in their preset pattern. Giving it as .ic lets
+* the operating point converge at ss_cold, where it failed without.
+.ic v(pa0)={vdd} v(na0)=0 v(pa1)=0 v(na1)={vdd} v(pa2)={vdd} v(na2)=0 v(pa3)=0 v(na3)={vdd}
++ v(pa4)={vdd} v(na4)=0 v(pa5)=0 v(na5)={vdd} v(pa6)={vdd} v(na6)=0 v(pa7)=0 v(na7)={vdd}
++ v(pa8)={vdd} v(na8)=0 v(pa9)=0 v(na9)={vdd} v(pa10)={vdd} v(na10)=0 v(pa11)=0 v(na11)={vdd}
++ v(pa12)={vdd} v(na12)=0 v(pa13)=0 v(na13)={vdd} v(pa14)={vdd} v(na14)=0 v(pa15)=0 v(na15)={vdd}
++ v(pb0)={vdd} v(nb0)=0 v(pb1)=0 v(nb1)={vdd} v(pb2)={vdd} v(nb2)=0 v(pb3)=0 v(nb3)={vdd}
++ v(pb4)={vdd} v(nb4)=0 v(pb5)=0 v(nb5)={vdd} v(pb6)={vdd} v(nb6)=0 v(pb7)=0 v(nb7)={vdd}
++ v(pb8)={vdd} v(nb8)=0 v(pb9)=0 v(nb9)={vdd} v(pb10)={vdd} v(nb10)=0 v(pb11)=0 v(nb11)={vdd}
++ v(pb12)={vdd} v(nb12)=0 v(pb13)=0 v(nb13)={vdd} v(pb14)={vdd} v(nb14)=0 v(pb15)=0 v(nb15)={vdd}
+
 .control
 set num_threads=1
 set filetype=binary
