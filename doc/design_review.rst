@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They
-worked concrete cases through the plan on paper and reported only faults that they
-could show. A second reading of the plan added cases C1 to C5. Each finding is listed
-below with its failing case, its severity, the fix, and the test or run that covers
-it. Where the covering part is not built yet, the finding is on the pending list
-(``signoff/pending``).
+Before design work the plan went through a review that worked concrete cases through
+it on paper and kept only faults that a failing case could show (R1 to R10). A second
+reading of the plan added cases C1 to C5. Each finding is listed below with its failing
+case, its severity, the fix, and the test or run that covers it. Where the covering part
+is not built yet, the finding is on the pending list (``signoff/pending``).
 
 Findings
 --------
@@ -120,7 +119,8 @@ Findings
      - Serious
      - The shifter is sized for that crossing.
      - Project row ``startup_shifter_crossing`` runs ``startup`` at ss_cold with
-       VDDH 3.6 V.
+       VDDH 3.6 V. The shifter flips there, and the row reads 20.8 ns for the same
+       slow-ring reason as the startup row, so both stand in the pending list.
    * - C5
      - Encoder timing closed at 50% duty can fail at 45% or 55%.
      - Minor
