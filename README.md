@@ -29,8 +29,8 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, n
 | offset | codes.offset_codes | reported | 0 | 0 | 0 | reported (note 2) |
 | startup | startup.fundamental_ns | 20 ns max | 17.9 | 20.8 | 17.9 | pending at ss_cold |
 | conversion_typical | convert.sndr_db | 38 dB min | 46.6 | | | met |
-| conversion | convert.sndr_db | 38 dB min | 46.6 | see note 3 | 49.7 | see note 3 |
-| power | convert.power_mw | 3.2 mW max | 2.01 | | 2.68 | met at tt, where it is specified |
+| conversion | convert.sndr_db | 38 dB min | 46.6 | 44.2 (note 3) | 49.7 | met |
+| power | convert.power_mw | 3.2 mW max | 2.01 | 1.47 (note 3) | 2.68 | met at tt, where it is specified |
 | snr, sndr, sndr_stretch | model | 49, 38, 45 dB | | | | pending, no model yet |
 | gain_agreement | codes.gain_error_pct | 3% max | | | | pending, no model yet |
 | encoder rows | encoder, reset, flow | | | | | pending, no encoder yet |
@@ -43,8 +43,8 @@ Rows of the project's own configuration:
 | overload_starved_low | tune.overload_starved_min_mhz | 20 MHz min | 42.0 | 27.0 | 56.0 | met |
 | overload_starved_high | tune.overload_starved_max_mhz | 45 MHz max | 44.6 | 29.5 | 72.9 | pending at ff_hot |
 | ring_in_range_low | tune.fmin_mhz | 70 MHz min | 164.2 | 109.0 | 220.8 | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.46 | see note 3 | 0.36 | see note 3 |
-| decoded | convert.decode_errors | 0 | 0 | see note 3 | 0 | see note 3 |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.46 | 1.35 (note 3) | 0.36 | pending at ss_cold |
+| decoded | convert.decode_errors | 0 | 0 | 0 (note 3) | 0 | met |
 | clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 12.2, 12.0 | 19.3, 19.2 | 8.0, 8.1 | pending at ss_cold |
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 0 | 1.1 | 0 | met |
 | startup_shifter_crossing | startup.fundamental_ns at ss_cold, VDDH 3.6 V | 20 ns max | | 20.8 | | pending |
@@ -52,7 +52,7 @@ Rows of the project's own configuration:
 Notes:
 1. In the CI run of 340bf8b the operating point of seed 3 at ss_cold did not converge, and the same happened to `convert` and `codes` at ss_cold. The rings' preset state is now given as `.ic` in `tune`, `codes` and `convert`. With it, seed 3 at ss_cold converges and reads 0.90% (`signoff sim signoff/traphos.toml tune --corner ss_cold --samples 5` on commit 60f3d74, where the other runs were stopped early to free the machine, so their figures are the CI run's).
 2. `codes` now runs its five levels as separate processes. The offset is exactly 0 on the schematic because the two rings are identical and start from the same preset. The figures at tt come from commit fc09f77 and those at ss_cold and ff_hot from commit 60f3d74, each by `signoff sim signoff/traphos.toml codes --corner C`. The conversion gain is 25.0 codes/V at tt, 16.9 at ss_cold and 32.0 at ff_hot. In the CI run of 340bf8b `codes` failed at ss_cold on the operating point and was stopped at tt and ff_hot.
-3. `convert` at tt and ff_hot is from the CI run of 340bf8b. Power is from VDD and VDDH together. NOTE3_RESULT
+3. `convert` at tt and ff_hot is from the CI run of 340bf8b. Power is from VDD and VDDH together. At ss_cold the CI run of 340bf8b failed on the operating point, so the figures come from `signoff sim signoff/traphos.toml convert --corner ss_cold` on commit 60f3d74.
 
 The main curves of the tt record are below (`scripts/plot_convert.py`, from the CI run of 340bf8b at tt).
 
