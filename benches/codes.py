@@ -39,9 +39,10 @@ def simulate(run, levels):
         shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
         log = open(folder / "ngspice.log", "w")
         jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "codes.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)))
-    for folder, log, job in jobs:
+    for _, log, job in jobs:
         job.wait()
         log.close()
+    for folder, _, job in jobs:
         text = (folder / "ngspice.log").read_text(errors="replace")
         if job.returncode != 0 or "Error" in text or not (folder / "codes.raw").exists():
             raise SystemExit(f"codes: ngspice failed, see {folder / 'ngspice.log'}")
@@ -56,12 +57,10 @@ def main():
         data = rawfile.read_raw(run / f"level_{level:+.1f}" / "codes.raw")
         time = data["time"]
         vdd = float(np.median(rawfile.voltage(data, "vdd")))
-        falls = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, -1)
-        rises = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, +1)
-        chosen = falls[falls >= FIRST_READ][:SAMPLES + 1]
-        reads = np.array([rises[rises > fall][0] for fall in chosen if np.any(rises > fall)])
-        if reads.size != SAMPLES + 1:
-            raise SystemExit(f"codes: {reads.size} samples at {level} V, {SAMPLES + 1} needed")
+        try:
+            _, reads = phases.sample_instants(time, rawfile.voltage(data, "clk"), vdd, FIRST_READ, SAMPLES + 1)
+        except phases.DecodeError as error:
+            raise SystemExit(f"codes: at {level} V, {error}")
         vin = rawfile.voltage(data, "inp") - rawfile.voltage(data, "inn")
         applied = float(np.mean(np.interp(reads, time, vin)))
         if abs(applied - level) > 0.01:

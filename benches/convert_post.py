@@ -23,12 +23,10 @@ def main():
     vdd = float(np.median(rawfile.voltage(data, "vdd")))
 
     # SAMPLE INSTANTS
-    falls = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, -1)
-    rises = phases.crossings(time, rawfile.voltage(data, "clk"), vdd / 2, +1)
-    falls = falls[falls >= FIRST_SAMPLE - 0.5e-9][:SAMPLES + 1]
-    if falls.size < SAMPLES + 1:
-        raise SystemExit(f"convert: {falls.size} clock falls in the record, {SAMPLES + 1} needed")
-    reads = np.array([rises[rises > fall][0] for fall in falls])
+    try:
+        falls, reads = phases.sample_instants(time, rawfile.voltage(data, "clk"), vdd, FIRST_SAMPLE - 0.5e-9, SAMPLES + 1)
+    except phases.DecodeError as error:
+        raise SystemExit(f"convert: {error}")
 
     # DECODE
     qa = [rawfile.voltage(data, f"qa{i}") for i in range(phases.STAGES)]

@@ -176,3 +176,14 @@ def test_ring_frequency_rejects_swapped_stages():
     waves[3], waves[4] = waves[4], waves[3]
     with pytest.raises(phases.DecodeError):
         phases.ring_frequency(time, waves, 0.6, 5e-9, 40e-9)
+
+
+def test_sample_instants_pair_each_fall_with_the_next_rise():
+    time = np.linspace(0, 10e-9, 10001)
+    # 500 MHz clock rising at 0, 2, 4 ns and falling at 1, 3, 5 ns
+    clock = np.where((time % 2e-9) < 1e-9, 1.2, 0.0)
+    falls, reads = phases.sample_instants(time, clock, 1.2, 2e-9, 3)
+    assert np.allclose(falls, [3e-9, 5e-9, 7e-9], atol=2e-12)
+    assert np.allclose(reads, [4e-9, 6e-9, 8e-9], atol=2e-12)
+    with pytest.raises(phases.DecodeError):
+        phases.sample_instants(time, clock, 1.2, 2e-9, 5)

@@ -135,6 +135,23 @@ def output_codes(phases_a, phases_b):
     return advances(phases_a) - advances(phases_b)
 
 
+def sample_instants(time, clock, vdd, first, count):
+    """Falling clock edges from first on, and the rising edge after each.
+
+    The samplers take the ring on a falling edge and the encoder reads them on the
+    next rising edge. Returns count pairs, or raises DecodeError if the record holds
+    fewer.
+    """
+    falls = crossings(time, clock, vdd / 2, -1)
+    rises = crossings(time, clock, vdd / 2, +1)
+    falls = falls[falls >= first]
+    falls = falls[falls < rises[-1]][:count] if rises.size else falls[:0]
+    if falls.size < count:
+        raise DecodeError(f"{falls.size} sampling edges with a read edge after {first:g} s, {count} needed")
+    reads = rises[np.searchsorted(rises, falls, side="right")]
+    return falls, reads
+
+
 def sample_bits(time, waves, instants, vdd):
     """Sampler outputs at the given instants, as bits.
 
