@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Codes bench: the whole macro at five DC inputs, decoded, with the mean code per level.
-
-Each level runs as its own ngspice process from enable, so the five run side by side.
-"""
-
 import os
 import pathlib
 import shutil

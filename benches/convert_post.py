@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Decode the convert record: SNDR, power and sampler settling."""
-
 import os
 import pathlib
 import sys

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Start-up time of both rings after each rise of EN in the startup record."""
-
 import os
 import pathlib
 import sys
@@ -20,8 +18,8 @@ def main():
     vdd = float(np.median(rawfile.voltage(data, "vdd")))
     rises = phases.crossings(time, rawfile.voltage(data, "en"), vdd / 2, +1)
     loops = {
-        "A": [rawfile.voltage(data, f"xdut.{name}") for name in phases.loop_names("pa", "na")],
-        "B": [rawfile.voltage(data, f"xdut.{name}") for name in phases.loop_names("pb", "nb")],
+        "A": [rawfile.voltage(data, name) for name in phases.loop_names("pa", "na")],
+        "B": [rawfile.voltage(data, name) for name in phases.loop_names("pb", "nb")],
     }
 
     worst = 0.0

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Ring frequencies from the tune record: range, linearity and overload."""
-
 import os
 import pathlib
 import sys
@@ -10,11 +8,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from traphos import fit, phases, rawfile  # noqa: E402
 
-LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.8, -0.8, 2.0, -2.0]
-IN_RANGE = 9
+LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
 FIRST = 20e-9
 SEGMENT = 11e-9
 SETTLE = 3e-9
+SAMPLE_RATE = 500e6
 
 
 def main():
@@ -40,23 +38,15 @@ def main():
 
     fa = np.array(fa) / 1e6
     fb = np.array(fb) / 1e6
-    x = np.array(measured[:IN_RANGE])
-    in_range = np.concatenate([fa[:IN_RANGE], fb[:IN_RANGE]])
-    difference = fa[:IN_RANGE] - fb[:IN_RANGE]
+    x = np.array(measured)
+    in_range = np.concatenate([fa, fb])
+    difference = fa - fb
     slope, _ = fit.line(x, difference)
     print(f"fmin_mhz = {in_range.min():.3f}")
     print(f"fmax_mhz = {in_range.max():.3f}")
     print(f"linearity_pct = {fit.linearity_pct(x, difference):.4f}")
     print(f"difference_gain_mhz_per_v = {slope:.3f}")
-
-    # OVERLOAD: the ring that the input speeds up, and the one it starves
-    over = slice(IN_RANGE, None)
-    positive = np.array(LEVELS[over]) > 0
-    fast = np.where(positive, fa[over], fb[over])
-    starved = np.where(positive, fb[over], fa[over])
-    print(f"overload_fast_mhz = {fast.max():.3f}")
-    print(f"overload_starved_min_mhz = {starved.min():.3f}")
-    print(f"overload_starved_max_mhz = {starved.max():.3f}")
+    print(f"gain_codes_per_v = {slope * 1e6 * phases.CODES / SAMPLE_RATE:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Plots of a convert run for the README: the decoded codes and their spectrum.
-
-Usage: python3 scripts/plot_convert.py RUN_FOLDER OUTPUT.png
-"""
-
 import pathlib
 import sys
 

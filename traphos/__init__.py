@@ -1,1 +1,0 @@
-"""Measurement code for the Traphos benches: raw files, phase decoding, spectra and fits."""

@@ -1,5 +1,3 @@
-"""Straight-line fits for tuning curves and code steps."""
-
 import numpy as np
 
 

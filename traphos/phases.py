@@ -1,13 +1,8 @@
-"""Ring phase decoding, from node waveforms or from sampler words.
-
-Stages are numbered 0 to 15 in the direction of propagation, and stage 15 drives
-stage 0 with p and n crossed. Along the single-ended loop P0..P15, N0..N15 the
-word w_k = y_k xor (k mod 2) holds one 1-to-0 boundary, whose position (the last
-1) is the ring phase. It advances by one every stage delay, 32 steps a period.
-"""
-
 import numpy as np
 
+# Stage 15 drives stage 0 with p and n crossed. Along the loop P0..P15, N0..N15 the
+# word y_k xor (k mod 2) holds one 1-to-0 boundary, and its position (the last 1) is
+# the ring phase, which advances by one every stage delay.
 STAGES = 16
 CODES = 2 * STAGES
 

@@ -1,5 +1,3 @@
-"""Reader for ngspice binary raw files (real transient data)."""
-
 import numpy as np
 
 

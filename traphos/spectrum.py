@@ -1,5 +1,3 @@
-"""In-band SNDR of a coherently sampled record."""
-
 import numpy as np
 import scipy.fft
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Ring frequencies of the time-step check, 24 to 40 ns after the start."""
-
 import os
 import pathlib
 import sys

@@ -1,0 +1,81 @@
+* TRANSCONDUCTOR, LEVEL SHIFTER AND RINGS, WIRED AS IN THE MACRO
+xshift vdd vddh 0 en en_h en_hb lvlshift
+xgm vddh 0 inp inn ibias en_h en_hb ia ib ka kb gm
+xringa vdd 0 ia ka en
++ pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14 pa15
++ na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 na13 na14 na15 ring
+xringb vdd 0 ib kb en
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 nb11 nb12 nb13 nb14 nb15 ring
+xwire_ia ia 0 cparasitic c=20f
+xwire_ib ib 0 cparasitic c=20f
+xwire_ka ka 0 cparasitic c=10f
+xwire_kb kb 0 cparasitic c=10f
+xwire_enh en_h 0 cparasitic c=10f
+xwire_enhb en_hb 0 cparasitic c=10f
+
+* SAMPLER INPUT LOADS
+xlpa0 pa0 vdd 0 sampler_input
+xlpa1 pa1 vdd 0 sampler_input
+xlpa2 pa2 vdd 0 sampler_input
+xlpa3 pa3 vdd 0 sampler_input
+xlpa4 pa4 vdd 0 sampler_input
+xlpa5 pa5 vdd 0 sampler_input
+xlpa6 pa6 vdd 0 sampler_input
+xlpa7 pa7 vdd 0 sampler_input
+xlpa8 pa8 vdd 0 sampler_input
+xlpa9 pa9 vdd 0 sampler_input
+xlpa10 pa10 vdd 0 sampler_input
+xlpa11 pa11 vdd 0 sampler_input
+xlpa12 pa12 vdd 0 sampler_input
+xlpa13 pa13 vdd 0 sampler_input
+xlpa14 pa14 vdd 0 sampler_input
+xlpa15 pa15 vdd 0 sampler_input
+xlna0 na0 vdd 0 sampler_input
+xlna1 na1 vdd 0 sampler_input
+xlna2 na2 vdd 0 sampler_input
+xlna3 na3 vdd 0 sampler_input
+xlna4 na4 vdd 0 sampler_input
+xlna5 na5 vdd 0 sampler_input
+xlna6 na6 vdd 0 sampler_input
+xlna7 na7 vdd 0 sampler_input
+xlna8 na8 vdd 0 sampler_input
+xlna9 na9 vdd 0 sampler_input
+xlna10 na10 vdd 0 sampler_input
+xlna11 na11 vdd 0 sampler_input
+xlna12 na12 vdd 0 sampler_input
+xlna13 na13 vdd 0 sampler_input
+xlna14 na14 vdd 0 sampler_input
+xlna15 na15 vdd 0 sampler_input
+xlpb0 pb0 vdd 0 sampler_input
+xlpb1 pb1 vdd 0 sampler_input
+xlpb2 pb2 vdd 0 sampler_input
+xlpb3 pb3 vdd 0 sampler_input
+xlpb4 pb4 vdd 0 sampler_input
+xlpb5 pb5 vdd 0 sampler_input
+xlpb6 pb6 vdd 0 sampler_input
+xlpb7 pb7 vdd 0 sampler_input
+xlpb8 pb8 vdd 0 sampler_input
+xlpb9 pb9 vdd 0 sampler_input
+xlpb10 pb10 vdd 0 sampler_input
+xlpb11 pb11 vdd 0 sampler_input
+xlpb12 pb12 vdd 0 sampler_input
+xlpb13 pb13 vdd 0 sampler_input
+xlpb14 pb14 vdd 0 sampler_input
+xlpb15 pb15 vdd 0 sampler_input
+xlnb0 nb0 vdd 0 sampler_input
+xlnb1 nb1 vdd 0 sampler_input
+xlnb2 nb2 vdd 0 sampler_input
+xlnb3 nb3 vdd 0 sampler_input
+xlnb4 nb4 vdd 0 sampler_input
+xlnb5 nb5 vdd 0 sampler_input
+xlnb6 nb6 vdd 0 sampler_input
+xlnb7 nb7 vdd 0 sampler_input
+xlnb8 nb8 vdd 0 sampler_input
+xlnb9 nb9 vdd 0 sampler_input
+xlnb10 nb10 vdd 0 sampler_input
+xlnb11 nb11 vdd 0 sampler_input
+xlnb12 nb12 vdd 0 sampler_input
+xlnb13 nb13 vdd 0 sampler_input
+xlnb14 nb14 vdd 0 sampler_input
+xlnb15 nb15 vdd 0 sampler_input
