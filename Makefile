@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists unit signoff test convert clean
+.PHONY: all deps netlists unit signoff cpu test convert clean
 
 all: netlists
 
@@ -21,19 +21,37 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  || { cat $(abspath $(@D))/$*.log; rm -f $(abspath $@); exit 1; }
 	@test -s $@
 
+# PYTHON PACKAGES
+# The benches' post-processing needs numpy and scipy, so they are checked before any
+# simulation starts.
+deps:
+	@python3 -c "import numpy, scipy" 2> /dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy scipy
+	@python3 -c "import numpy, scipy"
+
 # TESTS
-unit:
+unit: deps
 	python3 -m pytest -q tests
 
-signoff: netlists
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: deps netlists
+	@mkdir -p build/cpu
+	@for config in $(CONFIGS); do \
+	  /usr/bin/time -f "%U %S" -o build/cpu/$$(basename $$config .toml).txt signoff run $$config || exit 1; \
+	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
-test: netlists unit signoff
+# CPU ACCOUNT
+# time20 runs once on the same machine, so the account reads in machine-free units.
+cpu:
+	@mkdir -p build/cpu
+	/usr/bin/time -f "%U %S" -o build/cpu/time20.txt signoff sim benches/outside/outside.toml time20 --corner tt --out build/time20
+	python3 scripts/cpu_account.py build/cpu/time20.txt \
+	  $(foreach config,$(CONFIGS),build/cpu/$(basename $(notdir $(config))).txt:build/signoff/$(basename $(notdir $(config))))
+
+test: netlists unit signoff cpu
 
 # MAIN JOB
-convert: netlists
+convert: deps netlists
 	signoff sim signoff/traphos.toml convert --corner tt
 
 clean:

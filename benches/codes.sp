@@ -1,11 +1,13 @@
-* Traphos codes, whole macro at one DC input {level}, 32 samples
+* Traphos codes, whole macro at five DC inputs in one staircase, 32 samples each
 .include ../spice/ring.spice
 .include ../spice/traphos.spice
 .include fixture.spice
 
-* DC INPUT, 200 OHM PER SIDE
-vinp sourcep 0 {1.0 + level / 2}
-vinn sourcen 0 {1.0 - level / 2}
+* DC STAIRCASE, 200 OHM PER SIDE
+* -0.4, -0.2, 0, 0.2 and 0.4 V, stepping at 94, 168, 242 and 316 ns. Each level is read
+* over 33 falling edges from 6 ns after its step (28 ns after EN for the first).
+vinp sourcep 0 pwl(0 0.8 94n 0.8 94.1n 0.9 168n 0.9 168.1n 1.0 242n 1.0 242.1n 1.1 316n 1.1 316.1n 1.2)
+vinn sourcen 0 pwl(0 1.2 94n 1.2 94.1n 1.1 168n 1.1 168.1n 1.0 242n 1.0 242.1n 0.9 316n 0.9 316.1n 0.8)
 rinp sourcep inp 200
 rinn sourcen inn 200
 
@@ -33,7 +35,8 @@ set filetype=binary
 save v(clk) v(vdd) v(inp) v(inn)
 + v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)
 + v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
-tran 10p 96n 0 10p
+tran 10p 390n 0 10p
+rusage time
 write codes.raw
 .endc
 .end

@@ -49,6 +49,7 @@ save v(vdd) v(en) v(ia) v(ib)
 + v(nb0) v(nb1) v(nb2) v(nb3) v(nb4) v(nb5) v(nb6) v(nb7)
 + v(nb8) v(nb9) v(nb10) v(nb11) v(nb12) v(nb13) v(nb14) v(nb15)
 tran 10p 80n 0 10p
+rusage time
 write startup.raw
 .endc
 .end

@@ -52,6 +52,7 @@ save v(vdd) v(inp) v(inn)
 + v(nb0) v(nb1) v(nb2) v(nb3) v(nb4) v(nb5) v(nb6) v(nb7) v(nb8) v(nb9) v(nb10) v(nb11) v(nb12) v(nb13) v(nb14) v(nb15)
 echo "note: maximum step $&step s"
 tran 1p 119n 0 $&step
+rusage time
 write tune.raw
 .endc
 .end
