@@ -26,8 +26,10 @@ def main():
     # CODES OVER THE LAST 24 NS OF EACH LEVEL
     results = {}
     for level, end in zip(LEVELS, ENDS):
-        _, reads = phases.sample_instants(time, clock, vdd, end - READ, int(READ / 2e-9))
-        reads = reads[reads < end]
+        try:
+            _, reads = phases.sample_instants(time, clock, vdd, end - READ, int(READ / 2e-9) - 1)
+        except phases.DecodeError as error:
+            raise SystemExit(f"staircase: at {level} V, {error}")
         applied = float(np.mean(np.interp(reads, time, vin)))
         if abs(applied - level) > 0.02:
             raise SystemExit(f"staircase: input reads {applied:.4f} V where {level} V was applied")
