@@ -164,11 +164,3 @@ C {lab_pin.sym} 540 520 0 1 {name=lMI2NB lab=VSS}
 C {lab_pin.sym} 540 490 0 1 {name=lMI2ND lab=PREB}
 C {lab_pin.sym} 540 550 0 1 {name=lMI2NS lab=VSS}
 T {Drives 16 preset NMOS} 460 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=CWBP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 490 0 1 {name=lCWBPp lab=VBP}
-C {lab_pin.sym} 780 550 0 1 {name=lCWBPm lab=VSS}
-T {VBP rail along 16 stages} 720 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=CWBN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1040 490 0 1 {name=lCWBNp lab=VBN}
-C {lab_pin.sym} 1040 550 0 1 {name=lCWBNm lab=VSS}
-T {VBN rail along 16 stages} 980 565 0 0 0.2 0.2 {}

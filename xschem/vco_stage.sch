@@ -146,11 +146,3 @@ C {lab_pin.sym} 2100 260 0 1 {name=lMRNB lab=VSS}
 C {lab_pin.sym} 2100 230 0 1 {name=lMRND lab=OUTN}
 C {lab_pin.sym} 2100 290 0 1 {name=lMRNS lab=VSS}
 T {Preset OUTN low, against the same} 2020 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=CWP model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 260 490 0 1 {name=lCWPp lab=OUTP}
-C {lab_pin.sym} 260 550 0 1 {name=lCWPm lab=VSS}
-T {Wire to the next stage} 200 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 520 0 0 {name=CWN model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 520 490 0 1 {name=lCWNp lab=OUTN}
-C {lab_pin.sym} 520 550 0 1 {name=lCWNm lab=VSS}
-T {Wire to the next stage} 460 565 0 0 0.2 0.2 {}
