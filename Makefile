@@ -2,14 +2,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := gm lvlshift vco_bias vco_stage sampler clkbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists unit signoff test convert clean
+.PHONY: all netlists layout unit signoff test convert clean
 
-all: netlists
+all: netlists layout
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -21,11 +22,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  || { cat $(abspath $(@D))/$*.log; rm -f $(abspath $@); exit 1; }
 	@test -s $@
 
+# LAYOUT
+layout: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/gds/ring.log 2>&1 \
+	  || { cat build/gds/ring.log; rm -f $@; exit 1; }
+	@test -s $@
+
 # TESTS
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

@@ -1,0 +1,421 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring.tcl
+
+# DEVICE SIZES
+# Copied from xschem/vco_stage.sch and xschem/vco_bias.sch: total width and length in um, fingers.
+# Every device is drawn finger by finger from this table, so a new size needs no new wiring.
+set sizes {
+    MSPP pmos 6    0.13 6
+    MWPP pmos 1.5  0.13 1
+    MWPN nmos 0.75 0.13 1
+    MSPN nmos 2.4  0.13 3
+    MSNP pmos 6    0.13 6
+    MWNP pmos 1.5  0.13 1
+    MWNN nmos 0.75 0.13 1
+    MSNN nmos 2.4  0.13 3
+    MLSP pmos 0.75 0.13 1
+    MLPP pmos 0.3  0.13 1
+    MLPN nmos 0.15 0.13 1
+    MLSN nmos 0.4  0.13 1
+    MLNP pmos 0.3  0.13 1
+    MLNN nmos 0.15 0.13 1
+    MRP  pmos 0.5  0.13 1
+    MRN  nmos 0.3  0.13 1
+
+    MCTL nmos 4    0.5  4
+    MCM  nmos 6    0.5  6
+    MCQ  nmos 2    0.5  2
+    MKA  nmos 3    2    6
+    MKM  nmos 1    2    2
+    MKB  nmos 7.5  2    15
+    MKC  nmos 3    2    6
+    MPK  pmos 1    0.5  1
+    MPC  pmos 6    0.5  6
+    MPX  pmos 2    0.2  2
+    MPS  pmos 6    0.2  6
+    MPD  pmos 3    0.13 3
+    MPM  pmos 2    0.13 2
+    MND  nmos 0.8  0.13 1
+    MI1P pmos 1    0.13 1
+    MI1N nmos 0.5  0.13 1
+    MI2P pmos 2    0.13 1
+    MI2N nmos 1    0.13 1
+}
+
+# DEVICE WIRING
+# gate drain source, as in the schematics
+set wiring {
+    MSPP {VBP VPP VDD}   MWPP {INP OUTP VPP}   MWPN {INP OUTP VNP}   MSPN {VBN VNP VSS}
+    MSNP {VBP VPN VDD}   MWNP {INN OUTN VPN}   MWNN {INN OUTN VNN}   MSNN {VBN VNN VSS}
+    MLSP {VBP VPL VDD}   MLPP {OUTN OUTP VPL}  MLPN {OUTN OUTP VNL}  MLSN {VBN VNL VSS}
+    MLNP {OUTP OUTN VPL} MLNN {OUTP OUTN VNL}  MRP {PREB OUTP VDD}   MRN {PRE OUTN VSS}
+
+    MCTL {CTL CTL VSS}   MCM {CTL VBP VSS}     MCQ {CTL CLP VSS}     MND {VBN VBN VSS}
+    MKA {KA KA VSS}      MKM {KA VBP VSS}      MKB {KA CTL VSS}      MKC {KA VKP VSS}
+    MPK {VKP VKP VDD}    MPC {VKP CLP VDD}     MPX {CLP CLP VDD}     MPS {CLP VBP VDD}
+    MPD {VBP VBP VDD}    MPM {VBP VBN VDD}
+    MI1P {EN PRE VDD}    MI1N {EN PRE VSS}     MI2P {PRE PREB VDD}   MI2N {PRE PREB VSS}
+}
+
+# PLACEMENT
+# Rows from left to right. A list in braces is a common-centroid array of single fingers
+# with a dummy at each end.
+set stage_pmos {MSPP MWPP MRP MLSP MLPP MLNP MWNP MSNP}
+set stage_nmos {MSPN MWPN MLSN MLPN MLNN MRN MWNN MSNN}
+set bias_pmos {{MPD MPM MPS} MPK MPC MPX MI1P MI2P}
+set bias_nmos {{MCTL MCM MCQ MND} MKA MKM MKB MKC MI1N MI2N}
+
+# Channel tracks, from the device row inwards. The first three of each region run through
+# every cell, so the bias and the stages share them by abutment.
+set shared_tracks 3
+set stage_upper {VDD VBP PREB VPP VPN VPL INP INN OUTP OUTN}
+set stage_lower {VSS VBN PRE VNP VNN VNL INP INN OUTP OUTN}
+set bias_upper {VDD VBP PREB VBN CLP VKP EN PRE}
+set bias_lower {VSS VBN PRE CTL VBP CLP KA VKP EN PREB}
+
+# FLOORPLAN, in um
+set nmos_bottom 1.2
+set pmos_top 19.4
+set lower_first 5.5
+set upper_first 15.1
+set pitch 0.5
+set margin 2.0
+set gate_space 0.7
+set device_space 0.4
+
+units microns
+snap internal
+drc off
+
+# DRAWING PRIMITIVES
+proc snap_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc coord {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [coord $x1] [coord $y1] [coord $x2] [coord $y2]
+    paint $layer
+}
+
+# A cut with its lower and upper metal. The lower metal runs along x and the upper along y,
+# so each keeps its end-of-line enclosure.
+proc via {name lower upper x y} {
+    if {$lower eq "m1"} {set half 0.105} else {set half 0.1}
+    rect $lower [expr {$x - 0.145}] [expr {$y - $half}] [expr {$x + 0.145}] [expr {$y + $half}]
+    rect $upper [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc vertical {layer x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - 0.1}] [expr {$y1 - 0.145}] [expr {$x + 0.1}] [expr {$y2 + 0.145}]
+}
+
+proc horizontal {layer y x1 x2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$x2 + 0.145}] [expr {$y + 0.1}]
+}
+
+proc port_label {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box values [coord $x] [coord $y] [coord $x] [coord $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# KIT DEVICES
+# Vias and gate straps are drawn here rather than by the generator, whose small Metal2
+# pads on gate vias break the Metal2 minimum area.
+proc device_cell {type finger_width length fingers} {
+    global device_cache
+    set key "$type $finger_width $length $fingers"
+    if {[info exists device_cache($key)]} {return $device_cache($key)}
+    if {$type eq "pmos"} {set contacts {topc 0 botc 1}} else {set contacts {topc 1 botc 0}}
+    set name [magic::gencell_makecell sg13g2::sg13_lv_$type w $finger_width l $length \
+        nf $fingers guard 0 viasrc 0 viadrn 0 viagate 0 {*}$contacts]
+    load $name
+    select top cell
+    set bbox [box values]
+    if {$fingers == 1} {set labels {D S G}} else {set labels {D0 S1 G0}}
+    set points {}
+    foreach label $labels {
+        findlabel $label
+        lassign [box values] x1 y1 x2 y2
+        lappend points $x1 $y1
+    }
+    lassign $points strip_x strip_y next_x - gate_x gate_y
+    set geometry [dict create name $name bbox $bbox strip_x $strip_x strip_y $strip_y \
+        strip_pitch [expr {$next_x - $strip_x}] gate_x $gate_x gate_y $gate_y \
+        fingers $fingers]
+    set device_cache($key) $geometry
+    return $geometry
+}
+
+# Units of a common-centroid array: half of each device's fingers in turn on the left,
+# the mirror image on the right, and odd fingers in the middle.
+proc centroid_order {devices} {
+    global size_of
+    set left {}
+    set middle {}
+    set remaining {}
+    foreach device $devices {
+        set fingers [lindex $size_of($device) 3]
+        lappend remaining [expr {$fingers / 2}]
+        if {$fingers % 2} {lappend middle $device}
+    }
+    set placed 1
+    while {$placed} {
+        set placed 0
+        foreach device $devices count $remaining index [lsearch -all $devices *] {
+            if {$count > 0} {
+                lappend left $device
+                lset remaining $index [expr {$count - 1}]
+                set placed 1
+            }
+        }
+    }
+    return [concat $left $middle [lreverse $left]]
+}
+
+# Place one device at the cursor and return its terminal stubs: {net x y} for the gate
+# column and every source or drain strip.
+proc place_device {type finger_width length fingers nets cursor base top_aligned} {
+    set geometry [device_cell $type $finger_width $length $fingers]
+    load $::current_cell
+    lassign [dict get $geometry bbox] bx1 by1 bx2 by2
+    set left [snap_grid [expr {$cursor + $::gate_space}]]
+    if {$top_aligned} {set bottom [snap_grid [expr {$base - ($by2 - $by1)}]]} else {set bottom $base}
+    box values [coord $left] [coord $bottom] [coord $left] [coord $bottom]
+    getcell [dict get $geometry name]
+    set dx [expr {$left - $bx1}]
+    set dy [expr {$bottom - $by1}]
+    lassign $nets gate drain source
+
+    # gate strap and gate column
+    set gate_y [expr {[dict get $geometry gate_y] + $dy}]
+    set first_strip [expr {[dict get $geometry strip_x] + $dx}]
+    set pitch [dict get $geometry strip_pitch]
+    set column [expr {$first_strip - 0.51}]
+    set last_gate [expr {[dict get $geometry gate_x] + $dx + ($fingers - 1) * $pitch}]
+    rect m1 [expr {$column - 0.145}] [expr {$gate_y - 0.08}] [expr {$last_gate + 0.1}] [expr {$gate_y + 0.08}]
+    via via1 m1 m2 $column $gate_y
+    set stubs [list [list $gate $column $gate_y]]
+
+    # source and drain strips
+    # Each strip pad grows away from the gate to meet the Metal1 minimum area on narrow fingers.
+    if {$type eq "pmos"} {set away 1} else {set away -1}
+    set strip_y [expr {[dict get $geometry strip_y] + $dy}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$first_strip + $strip * $pitch}]
+        via via1 m1 m2 $x $strip_y
+        rect m1 [expr {$x - 0.145}] [expr {$strip_y - 0.105 * $away}] [expr {$x + 0.145}] \
+            [expr {$strip_y + 0.255 * $away}]
+        if {$strip % 2} {set net $source} else {set net $drain}
+        lappend stubs [list $net $x $strip_y]
+    }
+    set right [expr {$left + $bx2 - $bx1}]
+    return [list $right $stubs]
+}
+
+# CELL
+# One row of NMOS at the bottom, one of PMOS at the top, and a channel of Metal3 tracks
+# between them reached by Metal2 stubs. A net in both halves of the channel is joined
+# by Metal4 at its first NMOS stub.
+proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extra_width} {
+    global size_of wiring_of nmos_bottom pmos_top lower_first upper_first pitch margin
+    global device_space shared_tracks track
+    set ::current_cell $cell
+    load $cell
+    set stubs(upper) {}
+    set stubs(lower) {}
+    set right 0
+    foreach row [list $nmos_row $pmos_row] region {lower upper} type {nmos pmos} {
+        set cursor $margin
+        if {$type eq "pmos"} {set base $pmos_top; set top 1} else {set base $nmos_bottom; set top 0}
+        foreach entry $row {
+            if {[llength $entry] > 1} {
+                set units [centroid_order $entry]
+                set units [concat [list [lindex $units 0]] $units [list [lindex $units end]]]
+                set last [expr {[llength $units] - 1}]
+            } else {
+                set units [list $entry]
+                set last -1
+            }
+            foreach unit $units index [lsearch -all $units *] {
+                lassign $size_of($unit) - width length fingers
+                set nets $wiring_of($unit)
+                if {$last >= 0} {
+                    set width [expr {double($width) / $fingers}]
+                    set fingers 1
+                }
+                if {$last > 0 && ($index == 0 || $index == $last)} {
+                    if {$type eq "nmos"} {set nets {VSS VSS VSS}} else {set nets {VDD VDD VDD}}
+                }
+                set finger_width [expr {double($width) / $fingers}]
+                lassign [place_device $type $finger_width $length $fingers $nets $cursor $base $top] \
+                    edge placed
+                set cursor [expr {$edge + $device_space}]
+                foreach stub $placed {lappend stubs($region) $stub}
+            }
+        }
+        if {$cursor > $right} {set right $cursor}
+    }
+    set width [expr {$right + $device_space + $extra_width}]
+
+    # stubs to their tracks
+    array unset span
+    foreach region {upper lower} tracks [list $upper $lower] {
+        foreach stub $stubs($region) {
+            lassign $stub net x y
+            set index [lsearch $tracks $net]
+            if {$index < 0} {error "$cell: $net has no $region track"}
+            if {$region eq "upper"} {
+                set track_y [expr {$upper_first - $index * $pitch}]
+            } else {
+                set track_y [expr {$lower_first + $index * $pitch}]
+            }
+            vertical m2 $x $y $track_y
+            via via2 m2 m3 $x $track_y
+            lappend span($region,$net) $x
+            set track($cell,$region,$net) $track_y
+        }
+    }
+
+    # joins between the halves
+    foreach net [lsort -unique [concat $upper $lower]] {
+        if {![info exists span(lower,$net)] || ![info exists span(upper,$net)]} continue
+        set x [lindex $span(lower,$net) 0]
+        via via3 m3 m4 $x $track(${cell},lower,$net)
+        via via3 m3 m4 $x $track(${cell},upper,$net)
+        vertical m4 $x $track(${cell},lower,$net) $track(${cell},upper,$net)
+        lappend span(upper,$net) $x
+    }
+
+    # tracks
+    foreach region {upper lower} tracks [list $upper $lower] {
+        foreach net $tracks {
+            set index [lsearch $tracks $net]
+            if {$region eq "upper"} {
+                set y [expr {$upper_first - $index * $pitch}]
+            } else {
+                set y [expr {$lower_first + $index * $pitch}]
+            }
+            set track($cell,$region,$net) $y
+            if {$index < $shared_tracks} {
+                rect m3 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}]
+                continue
+            }
+            if {![info exists span($region,$net)]} continue
+            set xs [lsort -real $span($region,$net)]
+            set x1 [lindex $xs 0]
+            set x2 [lindex $xs end]
+            if {$x2 - $x1 < 0.5} {set x2 [expr {$x1 + 0.5}]}
+            if {[dict exists $extend_left $region,$net]} {set x1 [dict get $extend_left $region,$net]}
+            if {[dict exists $extend_right $region,$net]} {
+                set x2 [expr {$width + [dict get $extend_right $region,$net]}]
+            }
+            horizontal m3 $y $x1 $x2
+            set track($cell,$region,$net,x) [expr {($x1 + $x2) / 2.0}]
+        }
+    }
+
+    # supply rails with substrate and well ties
+    set rail_top [expr {$pmos_top + 1.0}]
+    rect m1 0 0 $width 0.6
+    rect psd 0.2 0.1 [expr {$width - 0.2}] 0.5
+    rect psc 0.3 0.18 [expr {$width - 0.3}] 0.42
+    rect nwell 0 [expr {$upper_first + 0.6}] $width [expr {$rail_top + 1.0}]
+    rect m1 0 $rail_top $width [expr {$rail_top + 0.6}]
+    rect nsd 0.3 [expr {$rail_top + 0.1}] [expr {$width - 0.3}] [expr {$rail_top + 0.5}]
+    rect nsc 0.4 [expr {$rail_top + 0.18}] [expr {$width - 0.4}] [expr {$rail_top + 0.42}]
+    set column 1.5
+    via via1 m1 m2 $column 0.3
+    vertical m2 $column 0.3 $track($cell,lower,VSS)
+    via via2 m2 m3 $column $track($cell,lower,VSS)
+    via via1 m1 m2 $column [expr {$rail_top + 0.3}]
+    vertical m2 $column $track($cell,upper,VDD) [expr {$rail_top + 0.3}]
+    via via2 m2 m3 $column $track($cell,upper,VDD)
+    return $width
+}
+
+# TABLES
+foreach {name type width length fingers} $sizes {
+    set size_of($name) [list $type $width $length $fingers]
+}
+foreach {name nets} $wiring {
+    set wiring_of($name) $nets
+}
+
+# STAGE
+# INP and INN reach the left margin, where Metal4 links bring in the previous stage's
+# outputs. OUTN and OUTP run 0.5 and 1.0 um past the right edge to meet those links.
+set stage_width [draw_cell vco_stage $stage_pmos $stage_nmos $stage_upper $stage_lower \
+    {upper,INP 0.5 upper,INN 1.0} {upper,OUTN 0.5 upper,OUTP 1.0} 0]
+load vco_stage
+set link_a 0.5
+set link_b 1.0
+foreach {output input x} [list OUTN INP $link_a OUTP INN $link_b] {
+    set y1 $track(vco_stage,upper,$output)
+    set y2 $track(vco_stage,upper,$input)
+    via via3 m3 m4 $x $y1
+    via via3 m3 m4 $x $y2
+    vertical m4 $x $y1 $y2
+}
+
+# BIAS
+# The right margin carries the crossed wrap into the first stage.
+set bias_width [draw_cell vco_bias $bias_pmos $bias_nmos $bias_upper $bias_lower {} {} $margin]
+set rail_top [expr {$pmos_top + 1.0}]
+
+# RING
+load ring
+box values 0 0 0 0
+getcell vco_bias
+for {set stage 0} {$stage < 16} {incr stage} {
+    set x [expr {$bias_width + $stage * $stage_width}]
+    box values [coord $x] 0 [coord $x] 0
+    getcell vco_stage
+}
+set y_outn $track(vco_stage,upper,OUTN)
+set y_outp $track(vco_stage,upper,OUTP)
+
+# crossed wrap: the last OUTP feeds the first INP, the last OUTN the first INN
+set end [expr {$bias_width + 16 * $stage_width}]
+set wrap_p [expr {$bias_width - 1.5}]
+set wrap_n [expr {$bias_width - 1.0}]
+foreach {y x_right x_left y_left x_link} [list \
+        $y_outp [expr {$end + $link_b}] $wrap_p $y_outn [expr {$bias_width + $link_a}] \
+        $y_outn [expr {$end + $link_a}] $wrap_n $y_outp [expr {$bias_width + $link_b}]] {
+    via via3 m3 m4 $x_right $y
+    via via4 m4 m5 $x_right $y
+    vertical m4 $x_right $y [expr {$y + 0.4}]
+    horizontal m5 $y $x_left $x_right
+    via via4 m4 m5 $x_left $y
+    vertical m4 $x_left $y $y_left
+    via via3 m3 m4 $x_left $y_left
+    horizontal m3 $y_left $x_left $x_link
+}
+
+# PORTS
+port_label VSS m1 [expr {$bias_width / 2.0}] 0.3
+port_label VDD m1 [expr {$bias_width / 2.0}] [expr {$rail_top + 0.3}]
+foreach net {CTL KA EN} {
+    port_label $net m3 $track(vco_bias,lower,$net,x) $track(vco_bias,lower,$net)
+}
+for {set stage 0} {$stage < 16} {incr stage} {
+    set x [expr {$bias_width + $stage * $stage_width}]
+    if {$stage % 2} {set names [list N$stage P$stage]} else {set names [list P$stage N$stage]}
+    foreach name $names net {OUTP OUTN} {
+        port_label $name m3 [expr {$x + $track(vco_stage,upper,$net,x)}] $track(vco_stage,upper,$net)
+    }
+}
+
+file mkdir build/gds
+gds write build/gds/ring.gds
+quit -noprompt
