@@ -63,12 +63,9 @@ xln15 n15 vdd 0 sampler_input
 set num_threads=1
 save v(vdd) v(p0) v(n0) v(p8) v(n8)
 
-* Lowest and highest control current over full scale, in uA.
-compose currents values 31e-6 73e-6
-let run = 0
-while run lt 2
-  let current = currents[run]
-  alterparam ictl = $&current
+* Lowest and highest control current over full scale.
+foreach current 31e-6 73e-6
+  alterparam ictl = $current
   reset
   tran 10p 45n 0 10p
   let vth = 0.5 * mean(v(vdd))
@@ -91,8 +88,6 @@ while run lt 2
   * A ring with fewer than two rises in the window reads 0.
   let freq = (1 - stopped) * fsum / 4e6
   echo "freq_mhz = $&freq"
-  destroy all
-  let run = run + 1
 end
 .endc
 

@@ -65,22 +65,21 @@ set stage_nmos {MSPN MWPN MLSN MLPN MLNN MRN MWNN MSNN}
 set bias_pmos {{MPD MPM MPS} MPK MPC MPX MI1P MI2P}
 set bias_nmos {{MCTL MCM MCQ MND} MKA MKM MKB MKC MI1N MI2N}
 
-# Channel tracks, from the device row inwards. The first three of each region run through
+# Channel tracks, ten from each device row inwards, "-" for a free one. The ring nodes sit
+# nearest the rows to keep their stubs short, and the two outputs of a stage, which swing in
+# opposite directions, keep two tracks apart. The last three tracks of each half run through
 # every cell, so the bias and the stages share them by abutment.
+set stage_upper {INN OUTP VPP INP OUTN VPN VPL VDD VBP PREB}
+set stage_lower {INN OUTP VNP INP OUTN VNN VNL VSS VBN PRE}
+set bias_upper {VBN CLP VKP EN PRE - - VDD VBP PREB}
+set bias_lower {CTL VBP CLP KA VKP EN PREB VSS VBN PRE}
 set shared_tracks 3
-set stage_upper {VDD VBP PREB VPP VPN VPL INP INN OUTP OUTN}
-set stage_lower {VSS VBN PRE VNP VNN VNL INP INN OUTP OUTN}
-set bias_upper {VDD VBP PREB VBN CLP VKP EN PRE}
-set bias_lower {VSS VBN PRE CTL VBP CLP KA VKP EN PREB}
 
 # FLOORPLAN, in um
 set nmos_bottom 1.2
-set pmos_top 19.4
-set lower_first 5.5
-set upper_first 15.1
 set pitch 0.5
 set margin 2.0
-set gate_space 0.7
+set column_pitch 0.51
 set device_space 0.4
 
 units microns
@@ -183,13 +182,13 @@ proc centroid_order {devices} {
     return [concat $left $middle [lreverse $left]]
 }
 
-# Place one device at the cursor and return its terminal stubs: {net x y} for the gate
-# column and every source or drain strip.
+# Place one device with its gate column at the cursor. Returns the next free column and
+# the terminal stubs, {net x y} for the gate column and every source or drain strip.
 proc place_device {type finger_width length fingers nets cursor base top_aligned} {
     set geometry [device_cell $type $finger_width $length $fingers]
     load $::current_cell
     lassign [dict get $geometry bbox] bx1 by1 bx2 by2
-    set left [snap_grid [expr {$cursor + $::gate_space}]]
+    set left [snap_grid [expr {$cursor + $::column_pitch - ([dict get $geometry strip_x] - $bx1)}]]
     if {$top_aligned} {set bottom [snap_grid [expr {$base - ($by2 - $by1)}]]} else {set bottom $base}
     box values [coord $left] [coord $bottom] [coord $left] [coord $bottom]
     getcell [dict get $geometry name]
@@ -201,7 +200,7 @@ proc place_device {type finger_width length fingers nets cursor base top_aligned
     set gate_y [expr {[dict get $geometry gate_y] + $dy}]
     set first_strip [expr {[dict get $geometry strip_x] + $dx}]
     set pitch [dict get $geometry strip_pitch]
-    set column [expr {$first_strip - 0.51}]
+    set column [expr {$first_strip - $::column_pitch}]
     set last_gate [expr {[dict get $geometry gate_x] + $dx + ($fingers - 1) * $pitch}]
     rect m1 [expr {$column - 0.145}] [expr {$gate_y - 0.08}] [expr {$last_gate + 0.1}] [expr {$gate_y + 0.08}]
     via via1 m1 m2 $column $gate_y
@@ -219,8 +218,7 @@ proc place_device {type finger_width length fingers nets cursor base top_aligned
         if {$strip % 2} {set net $source} else {set net $drain}
         lappend stubs [list $net $x $strip_y]
     }
-    set right [expr {$left + $bx2 - $bx1}]
-    return [list $right $stubs]
+    return [list [expr {$x + $::column_pitch}] $stubs]
 }
 
 # CELL
@@ -229,7 +227,7 @@ proc place_device {type finger_width length fingers nets cursor base top_aligned
 # by Metal4 at its first NMOS stub.
 proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extra_width} {
     global size_of wiring_of nmos_bottom pmos_top lower_first upper_first pitch margin
-    global device_space shared_tracks track
+    global device_space shared_tracks track column_pitch
     set ::current_cell $cell
     load $cell
     set stubs(upper) {}
@@ -259,8 +257,7 @@ proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extr
                 }
                 set finger_width [expr {double($width) / $fingers}]
                 lassign [place_device $type $finger_width $length $fingers $nets $cursor $base $top] \
-                    edge placed
-                set cursor [expr {$edge + $device_space}]
+                    cursor placed
                 foreach stub $placed {lappend stubs($region) $stub}
             }
         }
@@ -307,7 +304,7 @@ proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extr
                 set y [expr {$lower_first + $index * $pitch}]
             }
             set track($cell,$region,$net) $y
-            if {$index < $shared_tracks} {
+            if {$index >= [llength $tracks] - $shared_tracks} {
                 rect m3 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}]
                 continue
             }
@@ -326,11 +323,11 @@ proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extr
     }
 
     # supply rails with substrate and well ties
-    set rail_top [expr {$pmos_top + 1.0}]
+    set rail_top [expr {$pmos_top + 0.6}]
     rect m1 0 0 $width 0.6
-    rect psd 0.2 0.1 [expr {$width - 0.2}] 0.5
+    rect psd 0 0 $width 0.5
     rect psc 0.3 0.18 [expr {$width - 0.3}] 0.42
-    rect nwell 0 [expr {$upper_first + 0.6}] $width [expr {$rail_top + 1.0}]
+    rect nwell 0 [expr {$upper_first + 0.3}] $width [expr {$rail_top + 1.0}]
     rect m1 0 $rail_top $width [expr {$rail_top + 0.6}]
     rect nsd 0.3 [expr {$rail_top + 0.1}] [expr {$width - 0.3}] [expr {$rail_top + 0.5}]
     rect nsc 0.4 [expr {$rail_top + 0.18}] [expr {$width - 0.4}] [expr {$rail_top + 0.42}]
@@ -352,6 +349,19 @@ foreach {name nets} $wiring {
     set wiring_of($name) $nets
 }
 
+# ROW HEIGHTS
+# The channel sits as close to the rows as their tallest devices allow.
+set tallest(nmos) 0
+set tallest(pmos) 0
+foreach {name type width length fingers} $sizes {
+    lassign [dict get [device_cell $type [expr {double($width) / $fingers}] $length $fingers] bbox] \
+        x1 y1 x2 y2
+    if {$y2 - $y1 > $tallest($type)} {set tallest($type) [expr {$y2 - $y1}]}
+}
+set lower_first [snap_grid [expr {$nmos_bottom + $tallest(nmos) + 0.6}]]
+set upper_first [expr {$lower_first + (2 * [llength $stage_lower] - 1) * $pitch}]
+set pmos_top [snap_grid [expr {$upper_first + 0.6 + $tallest(pmos)}]]
+
 # STAGE
 # INP and INN reach the left margin, where Metal4 links bring in the previous stage's
 # outputs. OUTN and OUTP run 0.5 and 1.0 um past the right edge to meet those links.
@@ -369,37 +379,64 @@ foreach {output input x} [list OUTN INP $link_a OUTP INN $link_b] {
 }
 
 # BIAS
-# The right margin carries the crossed wrap into the first stage.
-set bias_width [draw_cell vco_bias $bias_pmos $bias_nmos $bias_upper $bias_lower {} {} $margin]
-set rail_top [expr {$pmos_top + 1.0}]
+# The right margin carries the crossed wrap and the supplies and bias rails of the lower row.
+set bias_width [draw_cell vco_bias $bias_pmos $bias_nmos $bias_upper $bias_lower {} {} 4.0]
+set rail_top [expr {$pmos_top + 0.6}]
 
 # RING
+# Stages 0 to 7 run left to right beside the bias. Stages 8 to 15 run back below them, turned
+# by 180 degrees so that the two rows share the VSS rail.
+load vco_stage
+select top cell
+lassign [box values] stage_x1 stage_y1 stage_x2 stage_y2
 load ring
 box values 0 0 0 0
 getcell vco_bias
 for {set stage 0} {$stage < 16} {incr stage} {
-    set x [expr {$bias_width + $stage * $stage_width}]
-    box values [coord $x] 0 [coord $x] 0
-    getcell vco_stage
+    if {$stage < 8} {
+        set origin($stage) [expr {$bias_width + $stage * $stage_width}]
+        box values [coord $origin($stage)] 0 [coord $origin($stage)] 0
+        getcell vco_stage
+    } else {
+        set origin($stage) [expr {$bias_width + (16 - $stage) * $stage_width}]
+        set x [expr {$origin($stage) - $stage_x2}]
+        box values [coord $x] [coord [expr {-$stage_y2}]] [coord $x] [coord [expr {-$stage_y2}]]
+        getcell vco_stage 180
+    }
 }
 set y_outn $track(vco_stage,upper,OUTN)
 set y_outp $track(vco_stage,upper,OUTP)
 
+# turn from stage 7 into stage 8
+set turn [expr {$bias_width + 8 * $stage_width}]
+foreach {y offset} [list $y_outn $link_a $y_outp $link_b] {
+    set x [expr {$turn + $offset}]
+    via via3 m3 m4 $x $y
+    vertical m4 $x $y [expr {-$y}]
+    via via3 m3 m4 $x [expr {-$y}]
+    horizontal m3 [expr {-$y}] [expr {$turn - $offset}] $x
+}
+
 # crossed wrap: the last OUTP feeds the first INP, the last OUTN the first INN
-set end [expr {$bias_width + 16 * $stage_width}]
-set wrap_p [expr {$bias_width - 1.5}]
-set wrap_n [expr {$bias_width - 1.0}]
-foreach {y x_right x_left y_left x_link} [list \
-        $y_outp [expr {$end + $link_b}] $wrap_p $y_outn [expr {$bias_width + $link_a}] \
-        $y_outn [expr {$end + $link_a}] $wrap_n $y_outp [expr {$bias_width + $link_b}]] {
-    via via3 m3 m4 $x_right $y
-    via via4 m4 m5 $x_right $y
-    vertical m4 $x_right $y [expr {$y + 0.4}]
-    horizontal m5 $y $x_left $x_right
-    via via4 m4 m5 $x_left $y
-    vertical m4 $x_left $y $y_left
-    via via3 m3 m4 $x_left $y_left
-    horizontal m3 $y_left $x_left $x_link
+foreach {y_from offset_from y_to offset_to} [list \
+        $y_outp $link_b $y_outn $link_a \
+        $y_outn $link_a $y_outp $link_b] {
+    set x [expr {$bias_width - $offset_from}]
+    via via3 m3 m4 $x [expr {-$y_from}]
+    vertical m4 $x [expr {-$y_from}] $y_to
+    via via3 m3 m4 $x $y_to
+    horizontal m3 $y_to $x [expr {$bias_width + $offset_to}]
+}
+
+# supplies and bias rails of the lower row
+set column [expr {$bias_width - 1.5}]
+foreach {net region} {VDD upper VBP upper PREB upper VBN lower PRE lower} {
+    set y $track(vco_stage,$region,$net)
+    via via3 m3 m4 $column $y
+    vertical m4 $column $y [expr {-$y}]
+    via via3 m3 m4 $column [expr {-$y}]
+    horizontal m3 [expr {-$y}] $column $bias_width
+    set column [expr {$column - 0.5}]
 }
 
 # PORTS
@@ -409,10 +446,15 @@ foreach net {CTL KA EN} {
     port_label $net m3 $track(vco_bias,lower,$net,x) $track(vco_bias,lower,$net)
 }
 for {set stage 0} {$stage < 16} {incr stage} {
-    set x [expr {$bias_width + $stage * $stage_width}]
     if {$stage % 2} {set names [list N$stage P$stage]} else {set names [list P$stage N$stage]}
     foreach name $names net {OUTP OUTN} {
-        port_label $name m3 [expr {$x + $track(vco_stage,upper,$net,x)}] $track(vco_stage,upper,$net)
+        set x $track(vco_stage,upper,$net,x)
+        set y $track(vco_stage,upper,$net)
+        if {$stage < 8} {
+            port_label $name m3 [expr {$origin($stage) + $x}] $y
+        } else {
+            port_label $name m3 [expr {$origin($stage) - $x}] [expr {-$y}]
+        }
     }
 }
 
