@@ -67,7 +67,7 @@ save v(vdd) v(p0) v(n0) v(p8) v(n8)
 foreach current 31e-6 73e-6
   alterparam ictl = $current
   reset
-  tran 10p 45n 0 10p
+  tran 10p 60n 0 10p
   let vth = 0.5 * mean(v(vdd))
   let npts = length(time)
   let inwin = time ge 15e-9

@@ -77,7 +77,7 @@ set shared_tracks 3
 
 # FLOORPLAN, in um
 set nmos_bottom 1.2
-set pitch 0.5
+set pitch 0.6
 set margin 2.0
 set column_pitch 0.51
 set device_space 0.4
@@ -207,6 +207,7 @@ proc place_device {type finger_width length fingers nets cursor base top_aligned
     set stubs [list [list $gate $column $gate_y]]
 
     # source and drain strips
+    # The source takes the strip beside the gate column, which keeps gate and drain stubs apart.
     # Each strip pad grows away from the gate to meet the Metal1 minimum area on narrow fingers.
     if {$type eq "pmos"} {set away 1} else {set away -1}
     set strip_y [expr {[dict get $geometry strip_y] + $dy}]
@@ -215,7 +216,7 @@ proc place_device {type finger_width length fingers nets cursor base top_aligned
         via via1 m1 m2 $x $strip_y
         rect m1 [expr {$x - 0.145}] [expr {$strip_y - 0.105 * $away}] [expr {$x + 0.145}] \
             [expr {$strip_y + 0.255 * $away}]
-        if {$strip % 2} {set net $source} else {set net $drain}
+        if {$strip % 2} {set net $drain} else {set net $source}
         lappend stubs [list $net $x $strip_y]
     }
     return [list [expr {$x + $::column_pitch}] $stubs]
