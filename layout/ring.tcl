@@ -236,7 +236,14 @@ proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extr
     set right 0
     foreach row [list $nmos_row $pmos_row] region {lower upper} type {nmos pmos} {
         set cursor $margin
-        if {$type eq "pmos"} {set base $pmos_top; set top 1} else {set base $nmos_bottom; set top 0}
+        # Rows are aligned on the channel side, so short devices get short stubs.
+        if {$type eq "pmos"} {
+            set base [expr {$upper_first + 0.6}]
+            set top 0
+        } else {
+            set base [expr {$lower_first - 0.6}]
+            set top 1
+        }
         foreach entry $row {
             if {[llength $entry] > 1} {
                 set units [centroid_order $entry]
