@@ -67,8 +67,8 @@ set bias_nmos {{MCTL MCM MCQ MND} MKA MKM MKB MKC MI1N MI2N}
 
 # Channel tracks, ten from each device row inwards, "-" for a free one. The ring nodes sit
 # nearest the rows to keep their stubs short, and the two outputs of a stage, which swing in
-# opposite directions, keep two tracks apart. The last three tracks of each half run through
-# every cell, so the bias and the stages share them by abutment.
+# opposite directions, are kept apart. The last three tracks of each half run through every
+# cell, so the bias and the stages share them by abutment.
 set stage_upper {INN OUTP VPP INP OUTN VPN VPL VDD VBP PREB}
 set stage_lower {INN OUTP VNP INP OUTN VNN VNL VSS VBN PRE}
 set bias_upper {VBN CLP VKP EN PRE - - VDD VBP PREB}
@@ -92,7 +92,7 @@ proc snap_grid {value} {
 }
 
 proc coord {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+    return [format %.3fum [snap_grid $value]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
