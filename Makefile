@@ -2,14 +2,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := gm lvlshift vco_bias vco_stage sampler clkbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists unit signoff cpu test convert clean
+.PHONY: all deps netlists layout unit signoff cpu test convert clean
 
-all: netlists
+all: netlists layout
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -28,11 +29,20 @@ deps:
 	@python3 -c "import numpy, scipy" 2> /dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy scipy
 	@python3 -c "import numpy, scipy"
 
+# LAYOUT
+layout: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/gds/ring.log 2>&1 \
+	  || { cat build/gds/ring.log; rm -f $@; exit 1; }
+	@test -s $@
+
 # TESTS
 unit: deps
 	python3 -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists layout
 	@mkdir -p build/cpu
 	@for config in $(CONFIGS); do \
 	  /usr/bin/time -f "%U %S" -o build/cpu/$$(basename $$config .toml).txt signoff run $$config || exit 1; \
