@@ -76,34 +76,18 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MSA l=0.5u w=10u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4p ad=4p ps=20.8u pd=20.8u}
 C {lab_pin.sym} 1020 30 0 0 {name=lMSA_0 lab=SA}
-C {lab_pin.sym} 980 0 0 1 {name=lMSA_1 lab=EN_HB}
+C {lab_pin.sym} 980 0 0 1 {name=lMSA_1 lab=VSS}
 C {lab_pin.sym} 1020 -30 0 0 {name=lMSA_2 lab=TA}
 C {lab_pin.sym} 1020 0 0 0 {name=lMSA_3 lab=TA}
-T {Series switch, well tied to TA.\nWide because hv PMOS are weak, about 50 mV at 50 uA.} 1070 -30 0 0 0.2 0.2 {}
+T {Series switch, well tied to TA, held on.\nThe tail feeds the ring bias while EN is low,\nso the rings start at their operating current.} 1070 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MSB l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4p ad=4p ps=20.8u pd=20.8u}
 C {lab_pin.sym} 1020 230 0 0 {name=lMSB_0 lab=SB}
-C {lab_pin.sym} 980 200 0 1 {name=lMSB_1 lab=EN_HB}
+C {lab_pin.sym} 980 200 0 1 {name=lMSB_1 lab=VSS}
 C {lab_pin.sym} 1020 170 0 0 {name=lMSB_2 lab=TB}
 C {lab_pin.sym} 1020 200 0 0 {name=lMSB_3 lab=TB}
 T {Series switch, same as MSA} 1070 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=MDA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.8p ad=0.8p ps=4.8u pd=4.8u}
-C {lab_pin.sym} 1020 430 0 0 {name=lMDA_0 lab=VSS}
-C {lab_pin.sym} 980 400 0 1 {name=lMDA_1 lab=EN_H}
-C {lab_pin.sym} 1020 370 0 0 {name=lMDA_2 lab=TA}
-C {lab_pin.sym} 1020 400 0 0 {name=lMDA_3 lab=TA}
-T {Dumps tail A to VSS while EN_H is low. Sized weak\nso that TA idles near 1.95 V at every corner, close to\nits enabled level, and enabling hardly kicks VBP.} 1070 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MDB l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.8p ad=0.8p ps=4.8u pd=4.8u}
-C {lab_pin.sym} 1020 630 0 0 {name=lMDB_0 lab=VSS}
-C {lab_pin.sym} 980 600 0 1 {name=lMDB_1 lab=EN_H}
-C {lab_pin.sym} 1020 570 0 0 {name=lMDB_2 lab=TB}
-C {lab_pin.sym} 1020 600 0 0 {name=lMDB_3 lab=TB}
-T {Dump for tail B, same as MDA} 1070 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=16p ad=16p ps=80.8u pd=80.8u}

@@ -14,27 +14,26 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=VBP}
 C {opin.sym} -300 240 0 0 {name=p7 lab=VBN}
 C {opin.sym} -300 280 0 0 {name=p8 lab=PRE}
 C {opin.sym} -300 320 0 0 {name=p9 lab=PREB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MCTL l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MCTL l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 240 0 0 0 {name=lMCTLG lab=CTL}
 C {lab_pin.sym} 280 0 0 1 {name=lMCTLB lab=VSS}
 C {lab_pin.sym} 280 -30 0 1 {name=lMCTLD lab=CTL}
 C {lab_pin.sym} 280 30 0 1 {name=lMCTLS lab=VSS}
-T {CTL diode, 4 x 1u/0.5u. The bleed takes its 15.5 uA first,
+T {CTL diode, 4 x 2u/1u. The bleed takes its 15.5 uA first,
 so this carries 17 to 57 uA over full scale} 200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MCM l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MCM l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 500 0 0 0 {name=lMCMG lab=CTL}
 C {lab_pin.sym} 540 0 0 1 {name=lMCMB lab=VSS}
 C {lab_pin.sym} 540 -30 0 1 {name=lMCMD lab=VBP}
 C {lab_pin.sym} 540 30 0 1 {name=lMCMS lab=VSS}
-T {1.5 times the diode current into VBP,
-so the large VBP rail settles within a few ns} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MCQ l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1.25 times the diode current into VBP} 460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MCQ l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 760 0 0 0 {name=lMCQG lab=CTL}
 C {lab_pin.sym} 800 0 0 1 {name=lMCQB lab=VSS}
 C {lab_pin.sym} 800 -30 0 1 {name=lMCQD lab=CLP}
@@ -81,15 +80,15 @@ C {lab_pin.sym} 2100 0 0 1 {name=lMPKB lab=VDD}
 C {lab_pin.sym} 2100 30 0 1 {name=lMPKD lab=VKP}
 C {lab_pin.sym} 2100 -30 0 1 {name=lMPKS lab=VDD}
 T {Clamp reference diode} 2020 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPC l=0.5u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPC l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 240 260 0 0 {name=lMPCG lab=VKP}
 C {lab_pin.sym} 280 260 0 1 {name=lMPCB lab=VDD}
 C {lab_pin.sym} 280 290 0 1 {name=lMPCD lab=CLP}
 C {lab_pin.sym} 280 230 0 1 {name=lMPCS lab=VDD}
-T {6 Ika against half the diode current,
-so the clamp starts near 90 uA of CTL current} 200 305 0 0 0.2 0.2 {}
+T {5 Ika against half the diode current,
+so the clamp starts near 78 uA of CTL current} 200 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -98,40 +97,39 @@ C {lab_pin.sym} 540 260 0 1 {name=lMPXB lab=VDD}
 C {lab_pin.sym} 540 290 0 1 {name=lMPXD lab=CLP}
 C {lab_pin.sym} 540 230 0 1 {name=lMPXS lab=VDD}
 T {Carries half the excess above the clamp} 460 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MPS l=0.2u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MPS l=0.2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 760 260 0 0 {name=lMPSG lab=CLP}
 C {lab_pin.sym} 800 260 0 1 {name=lMPSB lab=VDD}
 C {lab_pin.sym} 800 290 0 1 {name=lMPSD lab=VBP}
 C {lab_pin.sym} 800 230 0 1 {name=lMPSS lab=VDD}
-T {Three times the half excess back into VBP
-cancels the 1.5x copy above the clamp} 720 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+T {2.5 times the half excess back into VBP
+cancels the 1.25x copy above the clamp} 720 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 1020 260 0 0 {name=lMPDG lab=VBP}
 C {lab_pin.sym} 1060 260 0 1 {name=lMPDB lab=VDD}
 C {lab_pin.sym} 1060 290 0 1 {name=lMPDD lab=VBP}
 C {lab_pin.sym} 1060 230 0 1 {name=lMPDS lab=VDD}
-T {VBP diode, 3 x 1u/0.13u. Each stage PMOS starve is twice this} 980 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPM l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {VBP diode, 8 x 1u/0.5u. Each stage PMOS starve is twice this} 980 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPM l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 1280 260 0 0 {name=lMPMG lab=VBP}
 C {lab_pin.sym} 1320 260 0 1 {name=lMPMB lab=VDD}
 C {lab_pin.sym} 1320 290 0 1 {name=lMPMD lab=VBN}
 C {lab_pin.sym} 1320 230 0 1 {name=lMPMS lab=VDD}
-T {Two thirds of the VBP current into VBN,
-so VBN carries the CTL diode current} 1240 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MND l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Copy of the VBP current into VBN} 1240 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MND l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1540 260 0 0 {name=lMNDG lab=VBN}
 C {lab_pin.sym} 1580 260 0 1 {name=lMNDB lab=VSS}
 C {lab_pin.sym} 1580 230 0 1 {name=lMNDD lab=VBN}
 C {lab_pin.sym} 1580 290 0 1 {name=lMNDS lab=VSS}
-T {VBN diode, one 0.8u finger. Each stage NMOS starve is three} 1500 305 0 0 0.2 0.2 {}
+T {VBN diode, 4 x 1u/0.5u. Each stage NMOS starve is twice this} 1500 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 260 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

@@ -120,18 +120,17 @@ let kb_ua = mean(i(vkb) * window) / mean(window) * 1e6
 let idd_vddh_ua = mean(i(vddh_gm) * window) / mean(window) * 1e6
 let gm_power_uw = idd_vddh_ua * v(vddh)[0]
 
-* ENABLE, FROM EN AT 50% TO IA WITHIN 2% OF ITS SETTLED VALUE
-let half = v(vdd)[0] / 2
-let t_en = vecmin(time + (v(en) lt half) * 1)
+* ENABLE
+* The tails feed IA and IB while EN is low, so IA before EN must already match its settled value.
+let window = (time ge 8n) & (time le 10n)
+let ia_disabled = mean(i(via) * window) / mean(window)
 let window = (time ge 56n) & (time le 58n)
 let ia_final = mean(i(via) * window) / mean(window)
-let outside = (abs(i(via) - ia_final) gt 0.02 * ia_final) & (time le 58n)
-let t_settled = vecmax(time * outside)
-let gm_enable_ns = (t_settled - t_en) * 1e9
+let gm_enable_step_pct = 100 * abs(ia_final - ia_disabled) / ia_final
 
 print ia_m04_ua ia_0_ua ia_p04_ua ib_m04_ua ib_0_ua ib_p04_ua sum_0_ua
 print ia_m08_ua ia_p08_ua ib_m08_ua ib_p08_ua ia_m2_ua ia_p2_ua ib_m2_ua ib_p2_ua
 print gm_us gm_fit_us gm_linearity_pct diff_min_rise_ua
-print ka_ua kb_ua idd_vddh_ua gm_power_uw gm_enable_ns
+print ka_ua kb_ua idd_vddh_ua gm_power_uw gm_enable_step_pct
 .endc
 .end

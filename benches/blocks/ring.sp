@@ -7,8 +7,8 @@
 * SUPPLIES AND SOURCES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
-* The transconductor holds its output at zero while EN is low and takes about 2 ns to come up.
-Ictl 0 ctl pwl(0 {ictl*en0} {ten} {ictl*en0} {ten+2n} {ictl} {toff} {ictl} {toff+1n} 0 {toff+10n} 0 {toff+12n} {ictl})
+* The transconductor keeps driving CTL while EN is low.
+Ictl 0 ctl dc {ictl}
 Rctl ctl 0 10meg
 Xwire_ctl ctl 0 cparasitic C=20f
 Ika 0 ka 6.2u
