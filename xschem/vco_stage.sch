@@ -15,27 +15,27 @@ C {opin.sym} -300 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -300 280 0 0 {name=p8 lab=OUTN}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=PRE}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=PREB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSPP l=0.5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSPP l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} 240 0 0 0 {name=lMSPPG lab=VBP}
 C {lab_pin.sym} 280 0 0 1 {name=lMSPPB lab=VDD}
 C {lab_pin.sym} 280 30 0 1 {name=lMSPPD lab=VPP}
 C {lab_pin.sym} 280 -30 0 1 {name=lMSPPS lab=VDD}
-T {PMOS starve, 16 x 1u/0.5u, twice MPD. Long enough to stay
+T {PMOS starve, 24 x 1u/0.5u, twice MPD. Long enough to stay
 saturated, wide enough to keep headroom at 1.08 V} 200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MWPP l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MWPP l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 500 0 0 0 {name=lMWPPG lab=INP}
 C {lab_pin.sym} 540 0 0 1 {name=lMWPPB lab=VDD}
 C {lab_pin.sym} 540 30 0 1 {name=lMWPPD lab=OUTP}
 C {lab_pin.sym} 540 -30 0 1 {name=lMWPPS lab=VPP}
-T {Switch, 2 x 1.5u. Well above the starve current at
+T {Switch, 4 x 1.5u. Well above the starve current at
 ss and 1.08 V, so the starve device sets the delay} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MWPN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MWPN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 760 0 0 0 {name=lMWPNG lab=INP}
 C {lab_pin.sym} 800 0 0 1 {name=lMWPNB lab=VSS}
 C {lab_pin.sym} 800 -30 0 1 {name=lMWPND lab=OUTP}
@@ -49,25 +49,25 @@ C {lab_pin.sym} 1060 0 0 1 {name=lMSPNB lab=VSS}
 C {lab_pin.sym} 1060 -30 0 1 {name=lMSPND lab=VNP}
 C {lab_pin.sym} 1060 30 0 1 {name=lMSPNS lab=VSS}
 T {NMOS starve, 8 x 1u/0.5u, twice MND} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSNP l=0.5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSNP l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} 1280 0 0 0 {name=lMSNPG lab=VBP}
 C {lab_pin.sym} 1320 0 0 1 {name=lMSNPB lab=VDD}
 C {lab_pin.sym} 1320 30 0 1 {name=lMSNPD lab=VPN}
 C {lab_pin.sym} 1320 -30 0 1 {name=lMSNPS lab=VDD}
 T {PMOS starve, same as MSPP} 1240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MWNP l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MWNP l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 1540 0 0 0 {name=lMWNPG lab=INN}
 C {lab_pin.sym} 1580 0 0 1 {name=lMWNPB lab=VDD}
 C {lab_pin.sym} 1580 30 0 1 {name=lMWNPD lab=OUTN}
 C {lab_pin.sym} 1580 -30 0 1 {name=lMWNPS lab=VPN}
 T {Switch, same as MWPP} 1500 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MWNN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MWNN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 1800 0 0 0 {name=lMWNNG lab=INN}
 C {lab_pin.sym} 1840 0 0 1 {name=lMWNNB lab=VSS}
 C {lab_pin.sym} 1840 -30 0 1 {name=lMWNND lab=OUTN}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 240 260 0 0 {name=lMLSPG lab=VBP}
 C {lab_pin.sym} 280 260 0 1 {name=lMLSPB lab=VDD}
 C {lab_pin.sym} 280 290 0 1 {name=lMLSPD lab=VPL}
 C {lab_pin.sym} 280 230 0 1 {name=lMLSPS lab=VDD}
-T {Latch starve, a sixteenth of the main PMOS starve} 200 305 0 0 0.2 0.2 {}
+T {Latch starve, a 24th of the main PMOS starve} 200 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MLPP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
