@@ -106,30 +106,30 @@ C {lab_pin.sym} 800 290 0 1 {name=lMPSD lab=VBP}
 C {lab_pin.sym} 800 230 0 1 {name=lMPSS lab=VDD}
 T {3.5 times the half excess back into VBP
 cancels the 1.75x copy above the clamp} 720 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.5u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.26u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 1020 260 0 0 {name=lMPDG lab=VBP}
 C {lab_pin.sym} 1060 260 0 1 {name=lMPDB lab=VDD}
 C {lab_pin.sym} 1060 290 0 1 {name=lMPDD lab=VBP}
 C {lab_pin.sym} 1060 230 0 1 {name=lMPDS lab=VDD}
-T {VBP diode, 12 x 1u/0.5u. Each stage PMOS starve is twice this} 980 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPM l=0.5u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+T {VBP diode, 6 x 1u/0.26u. Each stage PMOS starve is twice this} 980 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPM l=0.26u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 1280 260 0 0 {name=lMPMG lab=VBP}
 C {lab_pin.sym} 1320 260 0 1 {name=lMPMB lab=VDD}
 C {lab_pin.sym} 1320 290 0 1 {name=lMPMD lab=VBN}
 C {lab_pin.sym} 1320 230 0 1 {name=lMPMS lab=VDD}
 T {Copy of the VBP current into VBN} 1240 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MND l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MND l=0.26u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1540 260 0 0 {name=lMNDG lab=VBN}
 C {lab_pin.sym} 1580 260 0 1 {name=lMNDB lab=VSS}
 C {lab_pin.sym} 1580 230 0 1 {name=lMNDD lab=VBN}
 C {lab_pin.sym} 1580 290 0 1 {name=lMNDS lab=VSS}
-T {VBN diode, 4 x 1u/0.5u. Each stage NMOS starve is twice this} 1500 305 0 0 0.2 0.2 {}
+T {VBN diode, 2 x 1u/0.26u. Each stage NMOS starve is twice this} 1500 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 260 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

@@ -15,15 +15,15 @@ C {opin.sym} -300 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -300 280 0 0 {name=p8 lab=OUTN}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=PRE}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=PREB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSPP l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MSPP l=0.26u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=48.68u pd=48.68u}
+as=4.08p ad=4.08p ps=24.68u pd=24.68u}
 C {lab_pin.sym} 240 0 0 0 {name=lMSPPG lab=VBP}
 C {lab_pin.sym} 280 0 0 1 {name=lMSPPB lab=VDD}
 C {lab_pin.sym} 280 30 0 1 {name=lMSPPD lab=VPP}
 C {lab_pin.sym} 280 -30 0 1 {name=lMSPPS lab=VDD}
-T {PMOS starve, 24 x 1u/0.5u, twice MPD. Long enough to stay
-saturated, wide enough to keep headroom at 1.08 V} 200 45 0 0 0.2 0.2 {}
+T {PMOS starve, 12 x 1u/0.26u, twice MPD. L = 0.26u stays
+saturated and keeps the VBP rail fast enough for the band} 200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MWPP l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
@@ -41,17 +41,17 @@ C {lab_pin.sym} 800 0 0 1 {name=lMWPNB lab=VSS}
 C {lab_pin.sym} 800 -30 0 1 {name=lMWPND lab=OUTP}
 C {lab_pin.sym} 800 30 0 1 {name=lMWPNS lab=VNP}
 T {Switch} 720 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSPN l=0.5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSPN l=0.26u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1020 0 0 0 {name=lMSPNG lab=VBN}
 C {lab_pin.sym} 1060 0 0 1 {name=lMSPNB lab=VSS}
 C {lab_pin.sym} 1060 -30 0 1 {name=lMSPND lab=VNP}
 C {lab_pin.sym} 1060 30 0 1 {name=lMSPNS lab=VSS}
-T {NMOS starve, 8 x 1u/0.5u, twice MND} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSNP l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+T {NMOS starve, 4 x 1u/0.26u, twice MND} 980 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSNP l=0.26u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=48.68u pd=48.68u}
+as=4.08p ad=4.08p ps=24.68u pd=24.68u}
 C {lab_pin.sym} 1280 0 0 0 {name=lMSNPG lab=VBP}
 C {lab_pin.sym} 1320 0 0 1 {name=lMSNPB lab=VDD}
 C {lab_pin.sym} 1320 30 0 1 {name=lMSNPD lab=VPN}
@@ -73,17 +73,17 @@ C {lab_pin.sym} 1840 0 0 1 {name=lMWNNB lab=VSS}
 C {lab_pin.sym} 1840 -30 0 1 {name=lMWNND lab=OUTN}
 C {lab_pin.sym} 1840 30 0 1 {name=lMWNNS lab=VNN}
 T {Switch} 1760 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MSNN l=0.5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MSNN l=0.26u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2060 0 0 0 {name=lMSNNG lab=VBN}
 C {lab_pin.sym} 2100 0 0 1 {name=lMSNNB lab=VSS}
 C {lab_pin.sym} 2100 -30 0 1 {name=lMSNND lab=VNN}
 C {lab_pin.sym} 2100 30 0 1 {name=lMSNNS lab=VSS}
 T {NMOS starve, same as MSPN} 2020 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MLSP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MLSP l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 240 260 0 0 {name=lMLSPG lab=VBP}
 C {lab_pin.sym} 280 260 0 1 {name=lMLSPB lab=VDD}
 C {lab_pin.sym} 280 290 0 1 {name=lMLSPD lab=VPL}
@@ -105,9 +105,9 @@ C {lab_pin.sym} 800 260 0 1 {name=lMLPNB lab=VSS}
 C {lab_pin.sym} 800 230 0 1 {name=lMLPND lab=OUTP}
 C {lab_pin.sym} 800 290 0 1 {name=lMLPNS lab=VNL}
 T {Weak latch} 720 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MLSN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MLSN l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1020 260 0 0 {name=lMLSNG lab=VBN}
 C {lab_pin.sym} 1060 260 0 1 {name=lMLSNB lab=VSS}
 C {lab_pin.sym} 1060 230 0 1 {name=lMLSND lab=VNL}
