@@ -23,14 +23,14 @@ C {lab_pin.sym} 280 -30 0 1 {name=lMCTLD lab=CTL}
 C {lab_pin.sym} 280 30 0 1 {name=lMCTLS lab=VSS}
 T {CTL diode, 4 x 2u/1u. The bleed takes its 15.5 uA first,
 so this carries 17 to 57 uA over full scale} 200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MCM l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MCM l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.76p ad=4.76p ps=28.68u pd=28.68u}
+as=6.12p ad=6.12p ps=36.68u pd=36.68u}
 C {lab_pin.sym} 500 0 0 0 {name=lMCMG lab=CTL}
 C {lab_pin.sym} 540 0 0 1 {name=lMCMB lab=VSS}
 C {lab_pin.sym} 540 -30 0 1 {name=lMCMD lab=VBP}
 C {lab_pin.sym} 540 30 0 1 {name=lMCMS lab=VSS}
-T {1.75 times the diode current into VBP} 460 45 0 0 0.2 0.2 {}
+T {2.25 times the diode current into VBP} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MCQ l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -97,15 +97,15 @@ C {lab_pin.sym} 540 260 0 1 {name=lMPXB lab=VDD}
 C {lab_pin.sym} 540 290 0 1 {name=lMPXD lab=CLP}
 C {lab_pin.sym} 540 230 0 1 {name=lMPXS lab=VDD}
 T {Carries half the excess above the clamp} 460 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MPS l=0.2u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MPS l=0.2u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.38p ad=2.38p ps=14.68u pd=14.68u}
+as=3.06p ad=3.06p ps=18.68u pd=18.68u}
 C {lab_pin.sym} 760 260 0 0 {name=lMPSG lab=CLP}
 C {lab_pin.sym} 800 260 0 1 {name=lMPSB lab=VDD}
 C {lab_pin.sym} 800 290 0 1 {name=lMPSD lab=VBP}
 C {lab_pin.sym} 800 230 0 1 {name=lMPSS lab=VDD}
-T {3.5 times the half excess back into VBP
-cancels the 1.75x copy above the clamp} 720 305 0 0 0.2 0.2 {}
+T {4.5 times the half excess back into VBP
+cancels the 2.25x copy above the clamp} 720 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.26u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
