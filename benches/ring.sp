@@ -18,39 +18,45 @@ ven en 0 {vdd}
 xdut vdd 0 ctl ka en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 ring
 
+* SAMPLER CLOCK THROUGH KIT BUFFERS
+* One buffer for each group of 8 samplers, as the clock tree's leaves.
+vclkload clkload 0 pulse(0 {vdd} 0 70p 70p 930p 2n)
+xclkload0 ckl0 clkload vdd 0 sg13g2_buf_4
+xclkload1 ckl1 clkload vdd 0 sg13g2_buf_4
+
 * SAMPLER INPUT LOADS
-xlp0 p0 vdd 0 sampler_input
-xlp1 p1 vdd 0 sampler_input
-xlp2 p2 vdd 0 sampler_input
-xlp3 p3 vdd 0 sampler_input
-xlp4 p4 vdd 0 sampler_input
-xlp5 p5 vdd 0 sampler_input
-xlp6 p6 vdd 0 sampler_input
-xlp7 p7 vdd 0 sampler_input
-xlp8 p8 vdd 0 sampler_input
-xlp9 p9 vdd 0 sampler_input
-xlp10 p10 vdd 0 sampler_input
-xlp11 p11 vdd 0 sampler_input
-xlp12 p12 vdd 0 sampler_input
-xlp13 p13 vdd 0 sampler_input
-xlp14 p14 vdd 0 sampler_input
-xlp15 p15 vdd 0 sampler_input
-xln0 n0 vdd 0 sampler_input
-xln1 n1 vdd 0 sampler_input
-xln2 n2 vdd 0 sampler_input
-xln3 n3 vdd 0 sampler_input
-xln4 n4 vdd 0 sampler_input
-xln5 n5 vdd 0 sampler_input
-xln6 n6 vdd 0 sampler_input
-xln7 n7 vdd 0 sampler_input
-xln8 n8 vdd 0 sampler_input
-xln9 n9 vdd 0 sampler_input
-xln10 n10 vdd 0 sampler_input
-xln11 n11 vdd 0 sampler_input
-xln12 n12 vdd 0 sampler_input
-xln13 n13 vdd 0 sampler_input
-xln14 n14 vdd 0 sampler_input
-xln15 n15 vdd 0 sampler_input
+xlp0 p0 ckl0 vdd 0 sampler_input
+xlp1 p1 ckl0 vdd 0 sampler_input
+xlp2 p2 ckl0 vdd 0 sampler_input
+xlp3 p3 ckl0 vdd 0 sampler_input
+xlp4 p4 ckl0 vdd 0 sampler_input
+xlp5 p5 ckl0 vdd 0 sampler_input
+xlp6 p6 ckl0 vdd 0 sampler_input
+xlp7 p7 ckl0 vdd 0 sampler_input
+xlp8 p8 ckl1 vdd 0 sampler_input
+xlp9 p9 ckl1 vdd 0 sampler_input
+xlp10 p10 ckl1 vdd 0 sampler_input
+xlp11 p11 ckl1 vdd 0 sampler_input
+xlp12 p12 ckl1 vdd 0 sampler_input
+xlp13 p13 ckl1 vdd 0 sampler_input
+xlp14 p14 ckl1 vdd 0 sampler_input
+xlp15 p15 ckl1 vdd 0 sampler_input
+xln0 n0 ckl0 vdd 0 sampler_input
+xln1 n1 ckl0 vdd 0 sampler_input
+xln2 n2 ckl0 vdd 0 sampler_input
+xln3 n3 ckl0 vdd 0 sampler_input
+xln4 n4 ckl0 vdd 0 sampler_input
+xln5 n5 ckl0 vdd 0 sampler_input
+xln6 n6 ckl0 vdd 0 sampler_input
+xln7 n7 ckl0 vdd 0 sampler_input
+xln8 n8 ckl1 vdd 0 sampler_input
+xln9 n9 ckl1 vdd 0 sampler_input
+xln10 n10 ckl1 vdd 0 sampler_input
+xln11 n11 ckl1 vdd 0 sampler_input
+xln12 n12 ckl1 vdd 0 sampler_input
+xln13 n13 ckl1 vdd 0 sampler_input
+xln14 n14 ckl1 vdd 0 sampler_input
+xln15 n15 ckl1 vdd 0 sampler_input
 
 * PRESET STATE
 * The pattern that EN low leaves, with one edge, so the operating point needs no search.

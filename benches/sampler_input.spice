@@ -1,10 +1,10 @@
-* Input half of one sampler NAND2 with CKM held low, the load that one ring node sees.
+* Input half of one sampler NAND2, the load that one ring node sees, with its clock running.
 * Sizes follow xschem/sampler.sch (M1, M2, M3, M4) and must move with it.
-.subckt sampler_input D VDD VSS
+.subckt sampler_input D CK VDD VSS
 xinputp set D VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xclockp set VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclockp set CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinputn set D middle VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xclockn middle VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclockn middle CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ring-to-sampler routing, as in the macro
 xwire D VSS cparasitic c=2f
 .ends sampler_input
