@@ -3,7 +3,8 @@ Design review
 
 Before design work the plan went through a review that worked concrete cases through
 it on paper and kept only faults that a failing case could show (R1 to R10). A second
-reading of the plan added cases C1 to C5. Each finding is listed below with its failing
+reading of the plan added cases C1 to C5. Once the first cut converted at tt, a review
+of its netlists, benches and results, with runs outside CI, added R11 to R19. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -26,10 +27,10 @@ Findings
      - Serious
      - ``vco_bias`` clamps the starve current and adds a keep-alive current. The
        encoder raises OVR below 3 codes and clamps CODE.
-     - ``tune`` at every corner with +-0.8 and +-2.0 V, held by the project rows
-       ``overload_fast``, ``overload_starved_low`` and ``overload_starved_high``.
-       The encoder's overload sequences and the whole-macro runs at +-0.6 and
-       +-1.0 V are not built yet (pending).
+     - ``overload`` at every corner with +-0.8 and +-2.0 V, held by the project rows
+       ``overload_fast``, ``overload_starved_low`` and ``overload_starved_high``, and
+       the whole-macro staircase outside CI (``benches/outside/staircase.sp``). The
+       encoder's overload sequences are not built yet (pending).
    * - R2
      - A crossed 16-stage ring has a stable state with p equal to n in every stage,
        and a preset of one stage leaves extra edges after a short EN-low pulse.
@@ -127,3 +128,76 @@ Findings
      - Constrain QA and QB for a 0.9 ns low phase (setup) and a 0.9 ns high phase
        (hold).
      - Flow, not built yet (pending).
+   * - R11
+     - At ss_cold the latest sampler output crosses VDD/2 1.35 ns after the sampling
+       edge, so the encoder's capture edge at 55% duty can read a bit in flight.
+     - Serious
+     - Samplers settle within 1.0 ns at every corner. The flow takes the measured
+       settling and hold times into its constraints.
+     - Project row ``sampler_settling`` on ``convert`` at every corner. The flow is
+       not built yet (pending).
+   * - R12
+     - At ss_cold the ring bias starts from zero when EN rises, because CTL is held
+       below the dead zone, and start-up reads 20.8 ns.
+     - Serious
+     - The transconductor's current stays in the ring bias while EN is low, and the
+       presets hold the stages, so start-up is only the stages leaving the preset.
+     - ``startup`` at every corner and at the level shifter's crossing
+       (``startup_shifter_crossing``).
+   * - R13
+     - One signoff run of the first cut took about 465 CPU minutes at 86 s per time20
+       run, twice the budget, and a 2-core CI would not finish.
+     - Serious
+     - ``startup`` on the tuning path alone, overload levels in their own bench
+       without mismatch samples, ``codes`` in one staircase, trap with reltol=1e-3 and
+       KLU, ``tune`` at 10 ps, each chosen by recorded accuracy checks.
+     - The CPU account that ``make test`` prints at the end of every CI log, in time20
+       runs on the same machine (design notes, CPU account).
+   * - R14
+     - The ring's slope in MHz per uA falls from tt to ss_cold, so the gain spreads
+       2.9 times over the operating range (13.3 codes/V at slow and hot), and
+       vco_bias's noise lies in no planned .noise run.
+     - Serious
+     - Stages whose starve devices set the current at every corner, a design target
+       of 22 codes/V at every corner and crossing with every ring under 420 MHz, and
+       .noise of vco_bias with the model.
+     - ``codes`` prints the gain at every corner, ``tune`` at the crossings outside CI.
+       The noise runs come with the model (pending).
+   * - R15
+     - ``tune`` loaded the rings with static sampler inputs at 5 ps and read 2.2 to
+       2.6% more gain than ``codes``, which uses up the model's 3% agreement.
+     - Serious
+     - The rings' loads are the samplers' input halves with their clock running
+       through kit buffers, at the same 10 ps step as ``codes``.
+     - ``tune``, ``overload``, ``startup`` and the ring bench use the clocked loads.
+       ``gain_agreement`` comes with the model (pending).
+   * - R16
+     - The starved-ring overload figures were read 3 to 11 ns after a step from a
+       fast ring, while the bias was still decaying.
+     - Serious
+     - A bench of its own that holds each level 60 ns and enters the starved levels
+       from the fast and the starved state, printing the first 10 ns beside the
+       settled figure.
+     - ``overload`` at every corner, held by the three overload rows.
+   * - R17
+     - With fast transistors and wcs rppd the starved side still carries about
+       18 uA at 0.8 V, above the 15.5 uA dead zone, so the starved ring follows the
+       input again.
+     - Serious
+     - The dead zone sized from that crossing.
+     - ``overload`` at ff_wcs outside CI (``benches/outside/solver.toml``).
+   * - R18
+     - Estimated wire loads sat inside the ring's leaf cells, which LVS of the drawn
+       ring would refuse and the extraction would count twice.
+     - Minor
+     - The loads left ``vco_stage`` and ``vco_bias``. The macro top keeps its own
+       estimates for the wiring between blocks.
+     - LVS of the drawn ring in ``signoff/ring.toml``, and the macro benches on its
+       extracted netlist.
+   * - R19
+     - The bias mirrors at L = 0.13 um gave a ring frequency sigma of about 7.5% at
+       tt, and fmax at ff_hot could reach 485 MHz at three sigma.
+     - Serious
+     - Longer bias mirrors in a common-centroid array with dummies.
+     - ``tune``'s mismatch samples at every corner (``linearity_mismatch``), which
+       print fmax for each sample.
