@@ -5,37 +5,37 @@
 # Copied from xschem/vco_stage.sch and xschem/vco_bias.sch: total width and length in um, fingers.
 # Every device is drawn finger by finger from this table, so a new size needs no new wiring.
 set sizes {
-    MSPP pmos 6    0.13 6
-    MWPP pmos 1.5  0.13 1
-    MWPN nmos 0.75 0.13 1
-    MSPN nmos 2.4  0.13 3
-    MSNP pmos 6    0.13 6
-    MWNP pmos 1.5  0.13 1
-    MWNN nmos 0.75 0.13 1
-    MSNN nmos 2.4  0.13 3
-    MLSP pmos 0.75 0.13 1
+    MSPP pmos 12   0.26 12
+    MWPP pmos 6    0.13 4
+    MWPN nmos 3    0.13 2
+    MSPN nmos 4    0.26 4
+    MSNP pmos 12   0.26 12
+    MWNP pmos 6    0.13 4
+    MWNN nmos 3    0.13 2
+    MSNN nmos 4    0.26 4
+    MLSP pmos 0.5  0.26 1
     MLPP pmos 0.3  0.13 1
     MLPN nmos 0.15 0.13 1
-    MLSN nmos 0.4  0.13 1
+    MLSN nmos 0.5  0.26 1
     MLNP pmos 0.3  0.13 1
     MLNN nmos 0.15 0.13 1
-    MRP  pmos 0.5  0.13 1
-    MRN  nmos 0.3  0.13 1
+    MRP  pmos 2    0.13 2
+    MRN  nmos 1    0.13 1
 
-    MCTL nmos 4    0.5  4
-    MCM  nmos 6    0.5  6
-    MCQ  nmos 2    0.5  2
+    MCTL nmos 8    1    4
+    MCM  nmos 18   1    9
+    MCQ  nmos 4    1    2
     MKA  nmos 3    2    6
     MKM  nmos 1    2    2
     MKB  nmos 7.5  2    15
     MKC  nmos 3    2    6
     MPK  pmos 1    0.5  1
-    MPC  pmos 6    0.5  6
+    MPC  pmos 5    0.5  5
     MPX  pmos 2    0.2  2
-    MPS  pmos 6    0.2  6
-    MPD  pmos 3    0.13 3
-    MPM  pmos 2    0.13 2
-    MND  nmos 0.8  0.13 1
+    MPS  pmos 9    0.2  9
+    MPD  pmos 6    0.26 6
+    MPM  pmos 6    0.26 6
+    MND  nmos 2    0.26 2
     MI1P pmos 1    0.13 1
     MI1N nmos 0.5  0.13 1
     MI2P pmos 2    0.13 1
@@ -58,22 +58,52 @@ set wiring {
 }
 
 # PLACEMENT
-# Rows from left to right. A list in braces is a common-centroid array of single fingers
-# with a dummy at each end.
-set stage_pmos {MSPP MWPP MRP MLSP MLPP MLNP MWNP MSNP}
-set stage_nmos {MSPN MWPN MLSN MLPN MLNN MRN MWNN MSNN}
-set bias_pmos {{MPD MPM MPS} MPK MPC MPX MI1P MI2P}
-set bias_nmos {{MCTL MCM MCQ MND} MKA MKM MKB MKC MI1N MI2N}
+# Rows from bottom to top: NMOS facing up into the ring channel, then three PMOS rows,
+# the first facing down into the ring channel and the other two into the starve channel
+# between them. Devices run left to right in each row. A list in braces is a
+# common-centroid array of single fingers with a dummy at each end.
+set rows {
+    nmos  up    ring_lower
+    pmos  down  ring_upper
+    pmos  up    starve_lower
+    pmos  down  starve_upper
+}
+set stage_rows {
+    {MSPN MLSN MWNN MWPN MLPN MLNN MRN MSNN}
+    {MWNP MLNP MLPP MRP MWPP}
+    {MSPP MLSP}
+    {MSNP}
+}
+set bias_rows {
+    {{MCTL MCM MCQ MND} MKA MKM MKB MKC MI1N MI2N}
+    {{MPD MPM MPS} MPK MPC MPX MI1P MI2P}
+    {}
+    {}
+}
 
-# Channel tracks, ten from each device row inwards, "-" for a free one. The ring nodes sit
+# Channel tracks, from the device row inwards, "-" for a free one. The ring nodes sit
 # nearest the rows to keep their stubs short, and the two outputs of a stage, which swing in
-# opposite directions, are kept apart. The last three tracks of each half run through every
-# cell, so the bias and the stages share them by abutment.
-set stage_upper {INN OUTP VPP INP OUTN VPN VPL VDD VBP PREB}
-set stage_lower {INN OUTP VNP INP OUTN VNN VNL VSS VBN PRE}
-set bias_upper {VBN CLP VKP EN PRE - - VDD VBP PREB}
-set bias_lower {CTL VBP CLP KA VKP EN PREB VSS VBN PRE}
-set shared_tracks 3
+# opposite directions, are kept apart. Tracks named in shared_tracks run through every cell,
+# so the bias and the stages share them by abutment, and they must sit at the same index
+# in both cells.
+set stage_tracks {
+    ring_lower   {INN OUTP VNP INP OUTN VNN VNL VSS VBN PRE}
+    ring_upper   {INN OUTP VPP INP OUTN VPN VPL VDD PREB}
+    starve_lower {VPP VPL VDD VBP}
+    starve_upper {VPN VDD VBP}
+}
+set bias_tracks {
+    ring_lower   {CTL VBP CLP KA VKP EN PREB VSS VBN PRE}
+    ring_upper   {VBN CLP VKP EN PRE VBP - VDD PREB}
+    starve_lower {- - - VBP}
+    starve_upper {- - -}
+}
+set shared_tracks {
+    ring_lower   {VSS VBN PRE}
+    ring_upper   {VDD PREB}
+    starve_lower {VBP}
+    starve_upper {}
+}
 
 # FLOORPLAN, in um
 set nmos_bottom 1.2
@@ -81,6 +111,7 @@ set pitch 0.6
 set margin 2.0
 set column_pitch 0.51
 set device_space 0.4
+set row_gap 0.6
 
 units microns
 snap internal
@@ -130,12 +161,12 @@ proc port_label {name layer x y} {
 
 # KIT DEVICES
 # Vias and gate straps are drawn here rather than by the generator, whose small Metal2
-# pads on gate vias break the Metal2 minimum area.
-proc device_cell {type finger_width length fingers} {
+# pads on gate vias break the Metal2 minimum area. The gate contacts face the channel.
+proc device_cell {type finger_width length fingers facing} {
     global device_cache
-    set key "$type $finger_width $length $fingers"
+    set key "$type $finger_width $length $fingers $facing"
     if {[info exists device_cache($key)]} {return $device_cache($key)}
-    if {$type eq "pmos"} {set contacts {topc 0 botc 1}} else {set contacts {topc 1 botc 0}}
+    if {$facing eq "down"} {set contacts {topc 0 botc 1}} else {set contacts {topc 1 botc 0}}
     set name [magic::gencell_makecell sg13g2::sg13_lv_$type w $finger_width l $length \
         nf $fingers guard 0 viasrc 0 viadrn 0 viagate 0 {*}$contacts]
     load $name
@@ -182,14 +213,51 @@ proc centroid_order {devices} {
     return [concat $left $middle [lreverse $left]]
 }
 
+# Devices of one row as drawn: {name width length fingers nets}, arrays split into
+# single-finger units with their dummies.
+proc row_units {type row} {
+    global size_of wiring_of
+    set result {}
+    foreach entry $row {
+        if {[llength $entry] > 1} {
+            set units [centroid_order $entry]
+            set units [concat [list [lindex $units 0]] $units [list [lindex $units end]]]
+            set last [expr {[llength $units] - 1}]
+        } else {
+            set units [list $entry]
+            set last -1
+        }
+        foreach unit $units index [lsearch -all $units *] {
+            lassign $size_of($unit) - width length fingers
+            set nets $wiring_of($unit)
+            if {$last >= 0} {
+                set width [expr {double($width) / $fingers}]
+                set fingers 1
+            }
+            if {$last > 0 && ($index == 0 || $index == $last)} {
+                if {$type eq "nmos"} {set nets {VSS VSS VSS}} else {set nets {VDD VDD VDD}}
+            }
+            lappend result [list $unit $width $length $fingers $nets]
+        }
+    }
+    return $result
+}
+
+proc unit_advance {type facing unit} {
+    lassign $unit - width length fingers
+    set geometry [device_cell $type [expr {double($width) / $fingers}] $length $fingers $facing]
+    return [expr {2 * $::column_pitch + $fingers * [dict get $geometry strip_pitch]}]
+}
+
 # Place one device with its gate column at the cursor. Returns the next free column and
 # the terminal stubs, {net x y} for the gate column and every source or drain strip.
-proc place_device {type finger_width length fingers nets cursor base top_aligned} {
-    set geometry [device_cell $type $finger_width $length $fingers]
+# A row facing up is aligned on its top edge at base, one facing down on its bottom edge.
+proc place_device {type finger_width length fingers nets cursor base facing} {
+    set geometry [device_cell $type $finger_width $length $fingers $facing]
     load $::current_cell
     lassign [dict get $geometry bbox] bx1 by1 bx2 by2
     set left [snap_grid [expr {$cursor + $::column_pitch - ([dict get $geometry strip_x] - $bx1)}]]
-    if {$top_aligned} {set bottom [snap_grid [expr {$base - ($by2 - $by1)}]]} else {set bottom $base}
+    if {$facing eq "up"} {set bottom [snap_grid [expr {$base - ($by2 - $by1)}]]} else {set bottom $base}
     box values [coord $left] [coord $bottom] [coord $left] [coord $bottom]
     getcell [dict get $geometry name]
     set dx [expr {$left - $bx1}]
@@ -209,7 +277,7 @@ proc place_device {type finger_width length fingers nets cursor base top_aligned
     # source and drain strips
     # The source takes the strip beside the gate column, which keeps gate and drain stubs apart.
     # Each strip pad grows away from the gate to meet the Metal1 minimum area on narrow fingers.
-    if {$type eq "pmos"} {set away 1} else {set away -1}
+    if {$facing eq "down"} {set away 1} else {set away -1}
     set strip_y [expr {[dict get $geometry strip_y] + $dy}]
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set x [expr {$first_strip + $strip * $pitch}]
@@ -222,105 +290,125 @@ proc place_device {type finger_width length fingers nets cursor base top_aligned
     return [list [expr {$x + $::column_pitch}] $stubs]
 }
 
+proc track_y {region index} {
+    return [expr {$::first_track($region) + $index * $::track_step($region)}]
+}
+
+# First stub column of a net, nearest its centre, that keeps clear of the Metal4 joins
+# already drawn.
+proc free_column {columns candidates y1 y2} {
+    set centre [expr {[tcl::mathop::+ {*}$candidates] / double([llength $candidates])}]
+    set order {}
+    foreach x $candidates {lappend order [list [expr {abs($x - $centre)}] $x]}
+    foreach candidate [lsort -real -index 0 $order] {
+        set x [lindex $candidate 1]
+        set clear 1
+        foreach column $columns {
+            lassign $column other_x other_y1 other_y2
+            if {abs($x - $other_x) < 0.6 && $y1 < $other_y2 + 0.6 && $y2 > $other_y1 - 0.6} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $x}
+    }
+    error "no free Metal4 column from $y1 to $y2"
+}
+
 # CELL
-# One row of NMOS at the bottom, one of PMOS at the top, and a channel of Metal3 tracks
-# between them reached by Metal2 stubs. A net in both halves of the channel is joined
-# by Metal4 at its first NMOS stub.
-proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extra_width} {
-    global size_of wiring_of nmos_bottom pmos_top lower_first upper_first pitch margin
-    global device_space shared_tracks track column_pitch
+# Device rows with channels of Metal3 tracks between them, reached by Metal2 stubs. A net
+# on tracks of several channel halves is joined by one Metal4 column. Every row is
+# centred on the widest.
+proc draw_cell {cell cell_rows tracks extend_left extend_right extra_width} {
+    global rows row_base margin device_space shared_tracks track rail_top nwell_bottom
     set ::current_cell $cell
     load $cell
-    set stubs(upper) {}
-    set stubs(lower) {}
-    set right 0
-    foreach row [list $nmos_row $pmos_row] region {lower upper} type {nmos pmos} {
-        set cursor $margin
-        # Rows are aligned on the channel side, so short devices get short stubs.
-        if {$type eq "pmos"} {
-            set base [expr {$upper_first + 0.6}]
-            set top 0
-        } else {
-            set base [expr {$lower_first - 0.6}]
-            set top 1
+
+    # row widths
+    set widest 0
+    foreach {type facing region} $rows row $cell_rows {
+        set units($region) [row_units $type $row]
+        set length($region) 0
+        foreach unit $units($region) {
+            set length($region) [expr {$length($region) + [unit_advance $type $facing $unit]}]
         }
-        foreach entry $row {
-            if {[llength $entry] > 1} {
-                set units [centroid_order $entry]
-                set units [concat [list [lindex $units 0]] $units [list [lindex $units end]]]
-                set last [expr {[llength $units] - 1}]
-            } else {
-                set units [list $entry]
-                set last -1
-            }
-            foreach unit $units index [lsearch -all $units *] {
-                lassign $size_of($unit) - width length fingers
-                set nets $wiring_of($unit)
-                if {$last >= 0} {
-                    set width [expr {double($width) / $fingers}]
-                    set fingers 1
-                }
-                if {$last > 0 && ($index == 0 || $index == $last)} {
-                    if {$type eq "nmos"} {set nets {VSS VSS VSS}} else {set nets {VDD VDD VDD}}
-                }
-                set finger_width [expr {double($width) / $fingers}]
-                lassign [place_device $type $finger_width $length $fingers $nets $cursor $base $top] \
-                    cursor placed
-                foreach stub $placed {lappend stubs($region) $stub}
-            }
-        }
-        if {$cursor > $right} {set right $cursor}
+        if {$length($region) > $widest} {set widest $length($region)}
     }
-    set width [expr {$right + $device_space + $extra_width}]
+    set width [expr {$margin + $widest + $device_space + $extra_width}]
+
+    # devices
+    foreach {type facing region} $rows {
+        set stubs($region) {}
+        set cursor [expr {$margin + ($widest - $length($region)) / 2.0}]
+        foreach unit $units($region) {
+            lassign $unit - device_width device_length fingers nets
+            set finger_width [expr {double($device_width) / $fingers}]
+            lassign [place_device $type $finger_width $device_length $fingers $nets $cursor \
+                $row_base($region) $facing] cursor placed
+            foreach stub $placed {lappend stubs($region) $stub}
+        }
+    }
 
     # stubs to their tracks
     array unset span
-    foreach region {upper lower} tracks [list $upper $lower] {
+    array unset stub_x
+    foreach {region names} $tracks {
         foreach stub $stubs($region) {
             lassign $stub net x y
-            set index [lsearch $tracks $net]
+            set index [lsearch -exact $names $net]
             if {$index < 0} {error "$cell: $net has no $region track"}
-            if {$region eq "upper"} {
-                set track_y [expr {$upper_first - $index * $pitch}]
-            } else {
-                set track_y [expr {$lower_first + $index * $pitch}]
-            }
+            set track_y [track_y $region $index]
             vertical m2 $x $y $track_y
             via via2 m2 m3 $x $track_y
             lappend span($region,$net) $x
-            set track($cell,$region,$net) $track_y
+            lappend stub_x($net) $x
         }
     }
 
-    # joins between the halves
-    foreach net [lsort -unique [concat $upper $lower]] {
-        if {![info exists span(lower,$net)] || ![info exists span(upper,$net)]} continue
-        set x [lindex $span(lower,$net) 0]
-        via via3 m3 m4 $x $track(${cell},lower,$net)
-        via via3 m3 m4 $x $track(${cell},upper,$net)
-        vertical m4 $x $track(${cell},lower,$net) $track(${cell},upper,$net)
-        lappend span(upper,$net) $x
+    # joins between channel halves
+    set columns {}
+    foreach net [lsort -unique [concat {*}[dict values $tracks]]] {
+        if {![info exists stub_x($net)]} continue
+        set levels {}
+        foreach {region names} $tracks {
+            set index [lsearch -exact $names $net]
+            if {$index < 0} continue
+            if {[info exists span($region,$net)] || $net in [dict get $shared_tracks $region]} {
+                lappend levels $region [track_y $region $index]
+            }
+        }
+        if {[llength $levels] < 4} continue
+        set ys [dict values $levels]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        set x [free_column $columns $stub_x($net) $y1 $y2]
+        lappend columns [list $x $y1 $y2]
+        foreach {region y} $levels {
+            via via3 m3 m4 $x $y
+            lappend span($region,$net) $x
+        }
+        vertical m4 $x $y1 $y2
     }
 
     # tracks
-    foreach region {upper lower} tracks [list $upper $lower] {
-        foreach net $tracks {
-            set index [lsearch $tracks $net]
-            if {$region eq "upper"} {
-                set y [expr {$upper_first - $index * $pitch}]
-            } else {
-                set y [expr {$lower_first + $index * $pitch}]
-            }
+    foreach {region names} $tracks {
+        foreach net $names index [lsearch -all $names *] {
+            if {$net eq "-"} continue
+            set y [track_y $region $index]
             set track($cell,$region,$net) $y
-            if {$index >= [llength $tracks] - $shared_tracks} {
+            if {$net in [dict get $shared_tracks $region]} {
                 rect m3 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}]
                 continue
             }
             if {![info exists span($region,$net)]} continue
-            set xs [lsort -real $span($region,$net)]
+            set xs $span($region,$net)
+            # supply tracks reach the rail column at 1.5 um (see below)
+            if {$net in {VDD VSS}} {lappend xs 1.5}
+            set xs [lsort -real $xs]
             set x1 [lindex $xs 0]
             set x2 [lindex $xs end]
-            if {$x2 - $x1 < 0.5} {set x2 [expr {$x1 + 0.5}]}
+            # Metal3 minimum area is 0.144 um2, 0.72 um of a 0.2 um track
+            if {$x2 - $x1 < 0.8} {set x2 [expr {$x1 + 0.8}]}
             if {[dict exists $extend_left $region,$net]} {set x1 [dict get $extend_left $region,$net]}
             if {[dict exists $extend_right $region,$net]} {
                 set x2 [expr {$width + [dict get $extend_right $region,$net]}]
@@ -331,21 +419,30 @@ proc draw_cell {cell pmos_row nmos_row upper lower extend_left extend_right extr
     }
 
     # supply rails with substrate and well ties
-    set rail_top [expr {$pmos_top + 0.6}]
     rect m1 0 0 $width 0.6
     rect psd 0 0 $width 0.5
     rect psc 0.3 0.18 [expr {$width - 0.3}] 0.42
-    rect nwell 0 [expr {$upper_first + 0.3}] $width [expr {$rail_top + 1.0}]
+    rect nwell 0 $nwell_bottom $width [expr {$rail_top + 1.0}]
     rect m1 0 $rail_top $width [expr {$rail_top + 0.6}]
     rect nsd 0.3 [expr {$rail_top + 0.1}] [expr {$width - 0.3}] [expr {$rail_top + 0.5}]
     rect nsc 0.4 [expr {$rail_top + 0.18}] [expr {$width - 0.4}] [expr {$rail_top + 0.42}]
+
+    # rail columns down to every supply track
     set column 1.5
-    via via1 m1 m2 $column 0.3
-    vertical m2 $column 0.3 $track($cell,lower,VSS)
-    via via2 m2 m3 $column $track($cell,lower,VSS)
-    via via1 m1 m2 $column [expr {$rail_top + 0.3}]
-    vertical m2 $column $track($cell,upper,VDD) [expr {$rail_top + 0.3}]
-    via via2 m2 m3 $column $track($cell,upper,VDD)
+    foreach {net rail_y} [list VSS 0.3 VDD [expr {$rail_top + 0.3}]] {
+        set far $rail_y
+        foreach {region names} $tracks {
+            set index [lsearch -exact $names $net]
+            if {$index < 0} continue
+            # a supply track with no device on it in this cell is not drawn
+            if {![info exists span($region,$net)] && $net ni [dict get $shared_tracks $region]} continue
+            set y [track_y $region $index]
+            via via2 m2 m3 $column $y
+            if {abs($y - $rail_y) > abs($far - $rail_y)} {set far $y}
+        }
+        via via1 m1 m2 $column $rail_y
+        vertical m2 $column $rail_y $far
+    }
     return $width
 }
 
@@ -358,29 +455,47 @@ foreach {name nets} $wiring {
 }
 
 # ROW HEIGHTS
-# The channel sits as close to the rows as their tallest devices allow.
-set tallest(nmos) 0
-set tallest(pmos) 0
-foreach {name type width length fingers} $sizes {
-    lassign [dict get [device_cell $type [expr {double($width) / $fingers}] $length $fingers] bbox] \
-        x1 y1 x2 y2
-    if {$y2 - $y1 > $tallest($type)} {set tallest($type) [expr {$y2 - $y1}]}
+# Each channel half holds as many tracks as the longer list of the two cells, and each row
+# is as tall as its tallest device.
+foreach {region names} $stage_tracks {
+    set count($region) [expr {max([llength $names], [llength [dict get $bias_tracks $region]])}]
 }
-set lower_first [snap_grid [expr {$nmos_bottom + $tallest(nmos) + 0.6}]]
-set upper_first [expr {$lower_first + (2 * [llength $stage_lower] - 1) * $pitch}]
-set pmos_top [snap_grid [expr {$upper_first + 0.6 + $tallest(pmos)}]]
+set cursor $nmos_bottom
+foreach {type facing region} $rows stage_row $stage_rows bias_row $bias_rows {
+    set tallest 0
+    foreach unit [concat [row_units $type $stage_row] [row_units $type $bias_row]] {
+        lassign $unit - width length fingers
+        lassign [dict get [device_cell $type [expr {double($width) / $fingers}] $length $fingers \
+            $facing] bbox] x1 y1 x2 y2
+        if {$y2 - $y1 > $tallest} {set tallest [expr {$y2 - $y1}]}
+    }
+    if {$facing eq "up"} {
+        set row_base($region) [snap_grid [expr {$cursor + $tallest}]]
+        set first_track($region) [expr {$row_base($region) + 0.6}]
+        set track_step($region) $pitch
+        set below $region
+    } else {
+        set first_track($region) [expr {$first_track($below) + \
+            ($count($below) + $count($region) - 1) * $pitch}]
+        set track_step($region) [expr {-$pitch}]
+        set row_base($region) [expr {$first_track($region) + 0.6}]
+        set cursor [snap_grid [expr {$row_base($region) + $tallest + $row_gap}]]
+    }
+}
+set rail_top [expr {$cursor - $row_gap + 0.6}]
+set nwell_bottom [expr {$first_track(ring_upper) + 0.3}]
 
 # STAGE
 # INP and INN reach the left margin, where Metal4 links bring in the previous stage's
 # outputs. OUTN and OUTP run 0.5 and 1.0 um past the right edge to meet those links.
-set stage_width [draw_cell vco_stage $stage_pmos $stage_nmos $stage_upper $stage_lower \
-    {upper,INP 0.5 upper,INN 1.0} {upper,OUTN 0.5 upper,OUTP 1.0} 0]
+set stage_width [draw_cell vco_stage $stage_rows $stage_tracks \
+    {ring_upper,INP 0.5 ring_upper,INN 1.0} {ring_upper,OUTN 0.5 ring_upper,OUTP 1.0} 0]
 load vco_stage
 set link_a 0.5
 set link_b 1.0
 foreach {output input x} [list OUTN INP $link_a OUTP INN $link_b] {
-    set y1 $track(vco_stage,upper,$output)
-    set y2 $track(vco_stage,upper,$input)
+    set y1 $track(vco_stage,ring_upper,$output)
+    set y2 $track(vco_stage,ring_upper,$input)
     via via3 m3 m4 $x $y1
     via via3 m3 m4 $x $y2
     vertical m4 $x $y1 $y2
@@ -388,8 +503,7 @@ foreach {output input x} [list OUTN INP $link_a OUTP INN $link_b] {
 
 # BIAS
 # The right margin carries the crossed wrap and the supplies and bias rails of the lower row.
-set bias_width [draw_cell vco_bias $bias_pmos $bias_nmos $bias_upper $bias_lower {} {} 4.0]
-set rail_top [expr {$pmos_top + 0.6}]
+set bias_width [draw_cell vco_bias $bias_rows $bias_tracks {} {} 4.0]
 
 # RING
 # Stages 0 to 7 run left to right beside the bias. Stages 8 to 15 run back below them, turned
@@ -412,8 +526,8 @@ for {set stage 0} {$stage < 16} {incr stage} {
         getcell vco_stage 180
     }
 }
-set y_outn $track(vco_stage,upper,OUTN)
-set y_outp $track(vco_stage,upper,OUTP)
+set y_outn $track(vco_stage,ring_upper,OUTN)
+set y_outp $track(vco_stage,ring_upper,OUTP)
 
 # turn from stage 7 into stage 8
 set turn [expr {$bias_width + 8 * $stage_width}]
@@ -438,7 +552,7 @@ foreach {y_from offset_from y_to offset_to} [list \
 
 # supplies and bias rails of the lower row
 set column [expr {$bias_width - 1.5}]
-foreach {net region} {VDD upper VBP upper PREB upper VBN lower PRE lower} {
+foreach {net region} {VDD ring_upper VBP starve_lower PREB ring_upper VBN ring_lower PRE ring_lower} {
     set y $track(vco_stage,$region,$net)
     via via3 m3 m4 $column $y
     vertical m4 $column $y [expr {-$y}]
@@ -451,13 +565,13 @@ foreach {net region} {VDD upper VBP upper PREB upper VBN lower PRE lower} {
 port_label VSS m1 [expr {$bias_width / 2.0}] 0.3
 port_label VDD m1 [expr {$bias_width / 2.0}] [expr {$rail_top + 0.3}]
 foreach net {CTL KA EN} {
-    port_label $net m3 $track(vco_bias,lower,$net,x) $track(vco_bias,lower,$net)
+    port_label $net m3 $track(vco_bias,ring_lower,$net,x) $track(vco_bias,ring_lower,$net)
 }
 for {set stage 0} {$stage < 16} {incr stage} {
     if {$stage % 2} {set names [list N$stage P$stage]} else {set names [list P$stage N$stage]}
     foreach name $names net {OUTP OUTN} {
-        set x $track(vco_stage,upper,$net,x)
-        set y $track(vco_stage,upper,$net)
+        set x $track(vco_stage,ring_upper,$net,x)
+        set y $track(vco_stage,ring_upper,$net)
         if {$stage < 8} {
             port_label $name m3 [expr {$origin($stage) + $x}] $y
         } else {

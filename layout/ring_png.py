@@ -1,8 +1,3 @@
-"""Generates doc/ring_layout.png from build/gds/ring.gds (make layout first).
-
-Usage: $PYTHON_EXE layout/ring_png.py [GDS] [PNG]
-"""
-
 import sys
 
 import klayout.db as db
