@@ -10,9 +10,9 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLKBUF vdd_clk 0 {vdd}
 
-* CLOCK SOURCE
+* CLOCK SOURCE, THE SAME KIT BUFFER AS IN THE MACRO BENCHES
 VCLK clk_src 0 PULSE(0 {vdd} 0.5n {tedge} {tedge} {duty*tper-tedge} {tper})
-XDRV clk clk_src vdd vss sg13g2_buf_1
+XDRV clk clk_src vdd vss sg13g2_buf_4
 
 * DUT
 XCB vdd_clk vss clk ckm0 ckm1 ckm2 ckm3 ckmb0 ckmb1 ckmb2 ckmb3 clkbuf
