@@ -1,132 +1,186 @@
-* sampler testbench: ring-speed edges and small held differences
+* sampler testbench: input crossings swept through the sampling edge
 
 * At -40 C the default pivot threshold makes the sparse solver reorder the matrix badly
 * (about 30 times the fill-in and run time). A lower pivtol keeps the ordering.
 .option pivtol=1e-20
-.param tper=2n duty=0.5 tedge=70p
+.param tper=2n tedge=70p
+.param drift=8p window={-150p}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VSS vss 0 0
+VDRV vdrv 0 {vdd}
 VCLKBUF vdd_clk 0 {vdd}
 VSAMP vdd_samp 0 {vdd}
 
 * CLOCK
-VCLK clk_src 0 PULSE(0 {vdd} 0.5n {tedge} {tedge} {duty*tper-tedge} {tper})
-XDRV clk clk_src vdd vss sg13g2_buf_1
+* CLK falls at 1.035 ns and every 2 ns after.
+VCLK clk_src 0 PULSE(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+XDRV clk clk_src vdrv vss sg13g2_buf_4
 XCB vdd_clk vss clk ckm0 ckm1 ckm2 ckm3 ckmb0 ckmb1 ckmb2 ckmb3 clkbuf
 
 * RING-SPEED INPUTS
-* The 40 fF loads stand in for a ring node and slow the inverter edges to about 250 ps.
-VA1 a1 0 PWL(0n 0 1.2n 0 1.4n {vdd} 5.4n {vdd} 5.6n 0 7.45n 0 7.65n {vdd} 10.25n {vdd} 10.45n 0 11.3n 0 11.5n {vdd} 14.3n {vdd} 14.5n 0 16.5n 0 16.7n {vdd} 19n {vdd} 19.2n 0 22.4n 0 22.6n {vdd} 23.35n {vdd} 23.55n 0 26.25n 0 26.45n {vdd} 26.9n {vdd} 27.1n 0 30.6n 0 30.8n {vdd} 31.45n {vdd} 31.65n 0 34.35n 0 34.55n {vdd} 35.1n {vdd} 35.3n 0)
-VB1 b1 0 PWL(0n {vdd} 1.2n {vdd} 1.4n 0 5.4n 0 5.6n {vdd} 7.45n {vdd} 7.65n 0 10.25n 0 10.45n {vdd} 11.3n {vdd} 11.5n 0 14.3n 0 14.5n {vdd} 16.5n {vdd} 16.7n 0 19n 0 19.2n {vdd} 22.4n {vdd} 22.6n 0 23.35n 0 23.55n {vdd} 26.25n {vdd} 26.45n 0 26.9n 0 27.1n {vdd} 30.6n {vdd} 30.8n 0 31.45n 0 31.65n {vdd} 34.35n {vdd} 34.55n 0 35.1n 0 35.3n {vdd})
-XIA d1 a1 vdd vss sg13g2_inv_1
-XIB db1 b1 vdd vss sg13g2_inv_1
+* Each pair toggles every second cycle, and its crossing moves by drift against the
+* clock at every edge. The eight pairs are spread by drift/8, so together they step
+* through 240 ps in 1 ps steps, wide enough to hold the sampling edge at every corner.
+* The 40 fF loads stand in for a ring node and give edges of about 250 ps. The extra
+* 0.5 ps in tfirst keeps the input breakpoints off the clock's, because breakpoints a
+* rounding error apart stop the solver.
+.param tfirst={3.0355n+window} period={4*tper+2*drift} width={2*tper+drift-tedge}
+VA0 a0 0 PULSE(0 {vdd} {tfirst} {tedge} {tedge} {width} {period})
+VB0 b0 0 PULSE({vdd} 0 {tfirst} {tedge} {tedge} {width} {period})
+VA1 a1 0 PULSE(0 {vdd} {tfirst+drift/8} {tedge} {tedge} {width} {period})
+VB1 b1 0 PULSE({vdd} 0 {tfirst+drift/8} {tedge} {tedge} {width} {period})
+VA2 a2 0 PULSE(0 {vdd} {tfirst+2*drift/8} {tedge} {tedge} {width} {period})
+VB2 b2 0 PULSE({vdd} 0 {tfirst+2*drift/8} {tedge} {tedge} {width} {period})
+VA3 a3 0 PULSE(0 {vdd} {tfirst+3*drift/8} {tedge} {tedge} {width} {period})
+VB3 b3 0 PULSE({vdd} 0 {tfirst+3*drift/8} {tedge} {tedge} {width} {period})
+VA4 a4 0 PULSE(0 {vdd} {tfirst+4*drift/8} {tedge} {tedge} {width} {period})
+VB4 b4 0 PULSE({vdd} 0 {tfirst+4*drift/8} {tedge} {tedge} {width} {period})
+VA5 a5 0 PULSE(0 {vdd} {tfirst+5*drift/8} {tedge} {tedge} {width} {period})
+VB5 b5 0 PULSE({vdd} 0 {tfirst+5*drift/8} {tedge} {tedge} {width} {period})
+VA6 a6 0 PULSE(0 {vdd} {tfirst+6*drift/8} {tedge} {tedge} {width} {period})
+VB6 b6 0 PULSE({vdd} 0 {tfirst+6*drift/8} {tedge} {tedge} {width} {period})
+VA7 a7 0 PULSE(0 {vdd} {tfirst+7*drift/8} {tedge} {tedge} {width} {period})
+VB7 b7 0 PULSE({vdd} 0 {tfirst+7*drift/8} {tedge} {tedge} {width} {period})
+XIA0 d0 a0 vdrv vss sg13g2_inv_1
+XIB0 db0 b0 vdrv vss sg13g2_inv_1
+XIA1 d1 a1 vdrv vss sg13g2_inv_1
+XIB1 db1 b1 vdrv vss sg13g2_inv_1
+XIA2 d2 a2 vdrv vss sg13g2_inv_1
+XIB2 db2 b2 vdrv vss sg13g2_inv_1
+XIA3 d3 a3 vdrv vss sg13g2_inv_1
+XIB3 db3 b3 vdrv vss sg13g2_inv_1
+XIA4 d4 a4 vdrv vss sg13g2_inv_1
+XIB4 db4 b4 vdrv vss sg13g2_inv_1
+XIA5 d5 a5 vdrv vss sg13g2_inv_1
+XIB5 db5 b5 vdrv vss sg13g2_inv_1
+XIA6 d6 a6 vdrv vss sg13g2_inv_1
+XIB6 db6 b6 vdrv vss sg13g2_inv_1
+XIA7 d7 a7 vdrv vss sg13g2_inv_1
+XIB7 db7 b7 vdrv vss sg13g2_inv_1
+XCD0 d0 vss cparasitic C=40f
+XCDB0 db0 vss cparasitic C=40f
 XCD1 d1 vss cparasitic C=40f
 XCDB1 db1 vss cparasitic C=40f
+XCD2 d2 vss cparasitic C=40f
+XCDB2 db2 vss cparasitic C=40f
+XCD3 d3 vss cparasitic C=40f
+XCDB3 db3 vss cparasitic C=40f
+XCD4 d4 vss cparasitic C=40f
+XCDB4 db4 vss cparasitic C=40f
+XCD5 d5 vss cparasitic C=40f
+XCDB5 db5 vss cparasitic C=40f
+XCD6 d6 vss cparasitic C=40f
+XCDB6 db6 vss cparasitic C=40f
+XCD7 d7 vss cparasitic C=40f
+XCDB7 db7 vss cparasitic C=40f
 
-* SMALL-DIFFERENCE INPUTS
-* 2 kohm stands for the output resistance of a starved ring stage.
-VD2 d2_src 0 PWL(0n {vdd} 2.9n {vdd} 3.1n 0 4.9n 0 5.1n {vdd/2+0.025} 6.9n {vdd/2+0.025} 7.1n {vdd/2-0.025} 8.9n {vdd/2-0.025} 9.1n {vdd/2-0.025} 10.9n {vdd/2-0.025} 11.1n {vdd/2+0.025} 12.9n {vdd/2+0.025} 13.1n {vdd/2+0.025} 14.9n {vdd/2+0.025} 15.1n {vdd/2-0.025} 16.9n {vdd/2-0.025} 17.1n {vdd/2+0.05} 18.9n {vdd/2+0.05} 19.1n {vdd/2-0.05} 20.9n {vdd/2-0.05} 21.1n {vdd/2+0.025} 22.9n {vdd/2+0.025} 23.1n {vdd/2+0.1} 24.9n {vdd/2+0.1} 25.1n {vdd/2-0.1} 26.9n {vdd/2-0.1} 27.1n {vdd/2-0.025} 28.9n {vdd/2-0.025} 29.1n {vdd} 30.9n {vdd} 31.1n {vdd/2+0.025} 32.9n {vdd/2+0.025} 33.1n {vdd/2-0.025} 34.9n {vdd/2-0.025} 35.1n 0)
-VDB2 db2_src 0 PWL(0n 0 2.9n 0 3.1n {vdd} 4.9n {vdd} 5.1n {vdd/2-0.025} 6.9n {vdd/2-0.025} 7.1n {vdd/2+0.025} 8.9n {vdd/2+0.025} 9.1n {vdd/2+0.025} 10.9n {vdd/2+0.025} 11.1n {vdd/2-0.025} 12.9n {vdd/2-0.025} 13.1n {vdd/2-0.025} 14.9n {vdd/2-0.025} 15.1n {vdd/2+0.025} 16.9n {vdd/2+0.025} 17.1n {vdd/2-0.05} 18.9n {vdd/2-0.05} 19.1n {vdd/2+0.05} 20.9n {vdd/2+0.05} 21.1n {vdd/2-0.025} 22.9n {vdd/2-0.025} 23.1n {vdd/2-0.1} 24.9n {vdd/2-0.1} 25.1n {vdd/2+0.1} 26.9n {vdd/2+0.1} 27.1n {vdd/2+0.025} 28.9n {vdd/2+0.025} 29.1n 0 30.9n 0 31.1n {vdd/2-0.025} 32.9n {vdd/2-0.025} 33.1n {vdd/2+0.025} 34.9n {vdd/2+0.025} 35.1n {vdd})
-RD2 d2_src d2 2k
-RDB2 db2_src db2 2k
-XCD2 d2 vss cparasitic C=30f
-XCDB2 db2 vss cparasitic C=30f
-
-* DUTS, GROUP 0 FILLED UP WITH IDLE SAMPLERS
-X1 vdd_samp vss d1 db1 ckm0 ckmb0 q1 sampler
+* DUTS, THE WHOLE OF GROUP 0
+X0 vdd_samp vss d0 db0 ckm0 ckmb0 q0 sampler
+X1 vdd vss d1 db1 ckm0 ckmb0 q1 sampler
 X2 vdd vss d2 db2 ckm0 ckmb0 q2 sampler
-X3 vdd vss vdd vss ckm0 ckmb0 q3 sampler
-X4 vdd vss vss vdd ckm0 ckmb0 q4 sampler
-X5 vdd vss vdd vss ckm0 ckmb0 q5 sampler
-X6 vdd vss vss vdd ckm0 ckmb0 q6 sampler
-X7 vdd vss vdd vss ckm0 ckmb0 q7 sampler
-X8 vdd vss vss vdd ckm0 ckmb0 q8 sampler
+X3 vdd vss d3 db3 ckm0 ckmb0 q3 sampler
+X4 vdd vss d4 db4 ckm0 ckmb0 q4 sampler
+X5 vdd vss d5 db5 ckm0 ckmb0 q5 sampler
+X6 vdd vss d6 db6 ckm0 ckmb0 q6 sampler
+X7 vdd vss d7 db7 ckm0 ckmb0 q7 sampler
 
 * ENCODER INPUT AND WIRE
-XF1 r1 r1n clk q1 vdd vdd vss sg13g2_dfrbp_1
-XF2 r2 r2n clk q2 vdd vdd vss sg13g2_dfrbp_1
+XL0 l0 q0 vdrv vss sg13g2_inv_1
+XL1 l1 q1 vdrv vss sg13g2_inv_1
+XL2 l2 q2 vdrv vss sg13g2_inv_1
+XL3 l3 q3 vdrv vss sg13g2_inv_1
+XL4 l4 q4 vdrv vss sg13g2_inv_1
+XL5 l5 q5 vdrv vss sg13g2_inv_1
+XL6 l6 q6 vdrv vss sg13g2_inv_1
+XL7 l7 q7 vdrv vss sg13g2_inv_1
+XCQ0 q0 vss cparasitic C=5f
 XCQ1 q1 vss cparasitic C=5f
 XCQ2 q2 vss cparasitic C=5f
+XCQ3 q3 vss cparasitic C=5f
+XCQ4 q4 vss cparasitic C=5f
+XCQ5 q5 vss cparasitic C=5f
+XCQ6 q6 vss cparasitic C=5f
+XCQ7 q7 vss cparasitic C=5f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(ckm0) v(d1) v(db1) v(q1) v(d2) v(db2) v(q2) i(VSAMP)
-tran 1p 38n 0 2p
+save v(vdd) v(clk) i(VSAMP) v(d0) v(db0) v(q0) v(d1) v(db1) v(q1) v(d2) v(db2) v(q2) v(d3) v(db3) v(q3)
++ v(d4) v(db4) v(q4) v(d5) v(db5) v(q5) v(d6) v(db6) v(q6) v(d7) v(db7) v(q7)
+tran 1p 125n 0 2p
 
-* 1 ps grid, so that an index is a time in ps
-linearize v(vdd) v(clk) v(ckm0) v(d1) v(db1) v(q1) v(d2) v(db2) v(q2) i(VSAMP)
 let vd = mean(v(vdd))
-let iavg = 0
-meas tran iavg avg i(VSAMP) from=3.5n to=35.5n > /dev/null
 let half = vd/2
-let hi = 0.9*vd
-let lo = 0.1*vd
-let ncyc = 18
-let ok = 1
-let errors = 0
-let settle = 0
-let tcq_min = 1e9
-let dd_min = 1
+let edges = 30
+let tper = 2e-9
+let tfall = -1
+meas tran tfall when v(clk)=$&half fall=1 > /dev/null
+let iavg = 0
+meas tran iavg avg i(VSAMP) from=3n to=123n > /dev/null
 
-let k = 0
-while k lt ncyc
-  let tlo = 1.2n + k*2n
-  let thi = tlo + 1n
-  let tclk = -1
-  let tck = -1
-  meas tran tclk when v(clk)=$&half fall=1 from=$&tlo to=$&thi > /dev/null
-  meas tran tck when v(ckm0)=$&half fall=1 from=$&tlo to=$&thi > /dev/null
-  if (tclk lt 0) or (tck lt 0)
-    let ok = 0
-    break
-  end
-  let ick = floor(tck/1p + 0.5)
-  let iclk = floor(tclk/1p + 0.5)
-  let iset = iclk + 1000
-  let ihold = iclk + 2200
-  foreach s 1 2
-    let dd = v(d$s)[ick] - v(db$s)[ick]
-    let expect = dd gt 0
-    if abs(dd) lt dd_min
-      let dd_min = abs(dd)
+* SETTLING, HOLD AND CAPTURE OF EVERY EDGE
+* An edge that the nearest sampling edge catches reaches Q within about 1.5 ns of the
+* input crossing. One that it misses waits a whole cycle more.
+let settle = 0
+let hold = 1
+let errors = 0
+let early = 0
+let late = 0
+let ok = tfall gt 0
+foreach s 0 1 2 3 4 5 6 7
+  let tstart = -1
+  meas tran tstart when v(d$s)=v(db$s) cross=1 > /dev/null
+  let n = 1
+  while n le edges
+    let tin = -1
+    let tq = -1
+    meas tran tin when v(d$s)=v(db$s) cross=$&n > /dev/null
+    if tin gt 0
+      meas tran tq when v(q$s)=$&half cross=$&n from=$&tstart > /dev/null
     end
-    let q = v(q$s)[iclk,ihold]
-    if ((q[1000] gt half) ne expect) or ((q[2200] gt half) ne expect)
+    if (tin lt 0) or (tq lt tin)
       let errors = errors + 1
-    end
-    let idx = vector(length(q))
-    if expect
-      let outside = q lt hi
     else
-      let outside = q gt lo
+      let since = tq - tfall - tper*floor((tq - tfall)/tper)
+      if since gt settle
+        let settle = since
+      end
+      if since lt hold
+        let hold = since
+      end
+      if tq - tin lt 1.5e-9
+        let early = early + 1
+      else
+        let late = late + 1
+      end
     end
-    if vecmax(outside*idx) gt settle
-      let settle = vecmax(outside*idx)
-    end
-    let changed = (q gt half) ne (q[0] gt half)
-    let first = vecmin(idx + 1e9*(1 - changed))
-    if first lt tcq_min
-      let tcq_min = first
-    end
+    let n = n + 1
   end
-  let k = k + 1
+  * Q must not cross more often than D and DB
+  let high = v(q$s) gt half
+  let last = length(high) - 1
+  let prev = last - 1
+  let flips = abs(high[1,$&last] - high[0,$&prev]) * (time[1,$&last] gt tstart)
+  let extra = mean(flips)*length(flips) - edges
+  if extra gt 0
+    let errors = errors + extra
+  end
 end
 
-if (ok eq 1) and (iavg lt 0)
-  let sampler_settle_ns = settle/1000
-  let sampler_tcq_min_ns = tcq_min/1000
+if (ok eq 1) and (iavg lt 0) and (early gt 0) and (late gt 0)
+  let sampler_settle_ns = 1e9*settle
+  let sampler_hold_ns = 1e9*hold
   let sampler_errors = errors
-  let sampler_min_diff_mv = 1e3*dd_min
+  let sampler_caught = early
   let sampler_power_uw = -1e6*iavg*vd
   echo "sampler_settle_ns = $&sampler_settle_ns"
-  echo "sampler_tcq_min_ns = $&sampler_tcq_min_ns"
+  echo "sampler_hold_ns = $&sampler_hold_ns"
   echo "sampler_errors = $&sampler_errors"
-  echo "sampler_min_diff_mv = $&sampler_min_diff_mv"
+  echo "sampler_caught = $&sampler_caught"
   echo "sampler_power_uw = $&sampler_power_uw"
 else
-  echo "sampler: a clock edge or the supply current was not found"
+  echo "sampler: no clock edge, no supply current, or the sweep missed the sampling edge ($&early caught, $&late missed)"
 end
 .endc
 
