@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists layout unit signoff cpu test convert clean
+.PHONY: all deps netlists layout extract unit signoff cpu test convert clean
 
-all: netlists layout
+all: netlists layout extract
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -38,11 +38,22 @@ build/gds/ring.gds: layout/ring.tcl
 	  || { cat build/gds/ring.log; rm -f $@; exit 1; }
 	@test -s $@
 
+# EXTRACTED RING
+# Magic extracts the drawn ring finger by finger (931 devices). The macro benches
+# simulate it with the fingers of each device merged back into one kit device of ng
+# fingers, as the schematic has them, with every wiring capacitance kept: 276 devices,
+# about 2.5 times less CPU per ring (design notes, Drawn ring).
+extract: build/extracted/ring_merged.spice
+
+build/extracted/ring_merged.spice: build/gds/ring.gds $(NETLISTS) scripts/merge_fingers.py
+	signoff extract signoff/ring.toml ring
+	python3 scripts/merge_fingers.py build/extracted/ring.spice $@
+
 # TESTS
 unit: deps
 	python3 -m pytest -q tests
 
-signoff: deps netlists layout
+signoff: deps netlists layout extract
 	@mkdir -p build/cpu
 	@for config in $(CONFIGS); do \
 	  /usr/bin/time -f "%U %S" -o build/cpu/$$(basename $$config .toml).txt signoff run $$config || exit 1; \
@@ -61,7 +72,7 @@ cpu:
 test: netlists unit signoff cpu
 
 # MAIN JOB
-convert: deps netlists
+convert: deps netlists layout extract
 	signoff sim signoff/traphos.toml convert --corner tt
 
 clean:
