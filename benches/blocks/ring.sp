@@ -21,38 +21,45 @@ Xenbuf en en_src vddl 0 sg13g2_buf_1
 Xring vdd 0 ctl ka en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 ring
 
 * SAMPLER INPUTS AND ROUTING
-Xload_p0 p0 vddl 0 sampler_input
-Xload_p1 p1 vddl 0 sampler_input
-Xload_p2 p2 vddl 0 sampler_input
-Xload_p3 p3 vddl 0 sampler_input
-Xload_p4 p4 vddl 0 sampler_input
-Xload_p5 p5 vddl 0 sampler_input
-Xload_p6 p6 vddl 0 sampler_input
-Xload_p7 p7 vddl 0 sampler_input
-Xload_p8 p8 vddl 0 sampler_input
-Xload_p9 p9 vddl 0 sampler_input
-Xload_p10 p10 vddl 0 sampler_input
-Xload_p11 p11 vddl 0 sampler_input
-Xload_p12 p12 vddl 0 sampler_input
-Xload_p13 p13 vddl 0 sampler_input
-Xload_p14 p14 vddl 0 sampler_input
-Xload_p15 p15 vddl 0 sampler_input
-Xload_n0 n0 vddl 0 sampler_input
-Xload_n1 n1 vddl 0 sampler_input
-Xload_n2 n2 vddl 0 sampler_input
-Xload_n3 n3 vddl 0 sampler_input
-Xload_n4 n4 vddl 0 sampler_input
-Xload_n5 n5 vddl 0 sampler_input
-Xload_n6 n6 vddl 0 sampler_input
-Xload_n7 n7 vddl 0 sampler_input
-Xload_n8 n8 vddl 0 sampler_input
-Xload_n9 n9 vddl 0 sampler_input
-Xload_n10 n10 vddl 0 sampler_input
-Xload_n11 n11 vddl 0 sampler_input
-Xload_n12 n12 vddl 0 sampler_input
-Xload_n13 n13 vddl 0 sampler_input
-Xload_n14 n14 vddl 0 sampler_input
-Xload_n15 n15 vddl 0 sampler_input
+* Sampler input loads with their clock running, as in the macro: four kit buffer
+* leaves at 500 MHz, one for each group of eight loads.
+vclkload clkload 0 pulse(0 {vdd} 0 70p 70p 930p 2n)
+xclkload0 ckl0 clkload vddl 0 sg13g2_buf_4
+xclkload1 ckl1 clkload vddl 0 sg13g2_buf_4
+xclkload2 ckl2 clkload vddl 0 sg13g2_buf_4
+xclkload3 ckl3 clkload vddl 0 sg13g2_buf_4
+Xload_p0 p0 ckl0 vddl 0 sampler_input
+Xload_p1 p1 ckl0 vddl 0 sampler_input
+Xload_p2 p2 ckl0 vddl 0 sampler_input
+Xload_p3 p3 ckl0 vddl 0 sampler_input
+Xload_p4 p4 ckl0 vddl 0 sampler_input
+Xload_p5 p5 ckl0 vddl 0 sampler_input
+Xload_p6 p6 ckl0 vddl 0 sampler_input
+Xload_p7 p7 ckl0 vddl 0 sampler_input
+Xload_p8 p8 ckl1 vddl 0 sampler_input
+Xload_p9 p9 ckl1 vddl 0 sampler_input
+Xload_p10 p10 ckl1 vddl 0 sampler_input
+Xload_p11 p11 ckl1 vddl 0 sampler_input
+Xload_p12 p12 ckl1 vddl 0 sampler_input
+Xload_p13 p13 ckl1 vddl 0 sampler_input
+Xload_p14 p14 ckl1 vddl 0 sampler_input
+Xload_p15 p15 ckl1 vddl 0 sampler_input
+Xload_n0 n0 ckl2 vddl 0 sampler_input
+Xload_n1 n1 ckl2 vddl 0 sampler_input
+Xload_n2 n2 ckl2 vddl 0 sampler_input
+Xload_n3 n3 ckl2 vddl 0 sampler_input
+Xload_n4 n4 ckl2 vddl 0 sampler_input
+Xload_n5 n5 ckl2 vddl 0 sampler_input
+Xload_n6 n6 ckl2 vddl 0 sampler_input
+Xload_n7 n7 ckl2 vddl 0 sampler_input
+Xload_n8 n8 ckl3 vddl 0 sampler_input
+Xload_n9 n9 ckl3 vddl 0 sampler_input
+Xload_n10 n10 ckl3 vddl 0 sampler_input
+Xload_n11 n11 ckl3 vddl 0 sampler_input
+Xload_n12 n12 ckl3 vddl 0 sampler_input
+Xload_n13 n13 ckl3 vddl 0 sampler_input
+Xload_n14 n14 ckl3 vddl 0 sampler_input
+Xload_n15 n15 ckl3 vddl 0 sampler_input
 
 * INITIAL STATE
 * stuck=1 gives the stable state with P equal to N in every stage, stuck=0 the preset pattern.

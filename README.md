@@ -17,20 +17,19 @@ The analog macro (transconductor, level shifter, two rings, 32 samplers and the 
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, no layout extracted yet). Unless a cell names another run, it comes from the CI run of `make test` on commit 340bf8b in a clean clone on 2026-12-22 (`signoff run signoff/traphos.toml`). Runs made with `signoff sim signoff/traphos.toml BENCH --corner C` after later commits are marked with their commit. A row marked pending stands in `signoff/pending` with its reason.
+Unless a cell says otherwise, every figure comes from `signoff run signoff/traphos.toml` on commit 3a11dd5 on 2026-12-22 (8 cores), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run was stopped while `codes` still ran at tt and ff_hot (marked CI: the CI run prints them). A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ring_fmin | tune.fmin_mhz | 50 MHz min | 164.2 | 109.0 | 220.8 | met |
-| ring_fmax | tune.fmax_mhz | 450 MHz max | 324.0 | 217.5 | 426.2 | met |
-| linearity | tune.linearity_pct | 2% max | 0.33 | 0.45 | 0.35 | met |
-| linearity_mismatch | tune.linearity_pct, worst of 5 seeds | 2% max | 1.08 | 1.37 (note 1) | 0.84 | met |
-| monotonic | codes.min_rise_codes | 1/32 code min | 4.94 | 3.28 | 6.28 | met (note 2) |
-| offset | codes.offset_codes | reported | 0 | 0 | 0 | reported (note 2) |
-| startup | startup.fundamental_ns | 20 ns max | 17.9 | 20.8 | 17.9 | pending at ss_cold |
-| conversion_typical | convert.sndr_db | 38 dB min | 46.6 | | | met |
-| conversion | convert.sndr_db | 38 dB min | 46.6 | 44.2 (note 3) | 49.7 | met |
-| power | convert.power_mw | 3.2 mW max | 2.01 | 1.47 (note 3) | 2.68 | met at tt, where it is specified |
+| ring_fmin | tune.fmin_mhz | 50 MHz min | 106.2 | 81.9 | 113.5 | met |
+| ring_fmax | tune.fmax_mhz | 450 MHz max | 235.3 | 178.6 | 268.7 | met |
+| linearity | tune.linearity_pct | 2% max | 1.19 | 0.73 | 2.03 | pending at ff_hot |
+| linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 3.32 | 2.70 | 2.98 | pending |
+| monotonic | codes.min_rise_codes | 1/32 code min | CI | 3.03 | CI | met at ss_cold |
+| offset | codes.offset_codes | reported | CI | 0 | CI | reported |
+| startup | startup.fundamental_ns | 20 ns max | 14.1 | 15.2 | 12.4 | met |
+| conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.6 | 38.3 | 53.4 | met |
+| power | convert.power_mw | 3.2 mW max | 2.65 | 1.95 | 3.58 | met at tt, where it is specified |
 | snr, sndr, sndr_stretch | model | 49, 38, 45 dB | | | | pending, no model yet |
 | gain_agreement | codes.gain_error_pct | 3% max | | | | pending, no model yet |
 | encoder rows | encoder, reset, flow | | | | | pending, no encoder yet |
@@ -39,34 +38,30 @@ Rows of the project's own configuration:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| overload_fast | tune.overload_fast_mhz | 450 MHz max | 372.8 | 246.0 | 493.6 | pending at ff_hot |
-| overload_starved_low | tune.overload_starved_min_mhz | 20 MHz min | 42.0 | 27.0 | 56.0 | met |
-| overload_starved_high | tune.overload_starved_max_mhz | 45 MHz max | 44.6 | 29.5 | 72.9 | pending at ff_hot |
-| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 164.2 | 109.0 | 220.8 | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.46 | 1.35 (note 3) | 0.36 | pending at ss_cold |
-| decoded | convert.decode_errors | 0 | 0 | 0 (note 3) | 0 | met |
-| clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 12.2, 12.0 | 19.3, 19.2 | 8.0, 8.1 | pending at ss_cold |
-| clock_overlap | clkbuf.overlap_ps | 30 ps max | 0 | 1.1 | 0 | met |
-| startup_shifter_crossing | startup.fundamental_ns at ss_cold, VDDH 3.6 V | 20 ns max | | 20.8 | | pending |
+| overload_fast, overload_starved_low, overload_starved_high | overload.* | 450 MHz max; 20 to 45 MHz | no figure | no figure | no figure | pending: the decoder refuses the starved window |
+| ring_in_range_low | tune.fmin_mhz, lowest of nominal and 5 samples | 70 MHz min | 99.2 | 76.7 | CI | met at tt and ss_cold |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.53 | 1.09 | 0.29 | pending at ss_cold |
+| decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
+| clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.4, 6.7 | 11.5, 10.6 | 5.0, 4.7 | met |
+| clock_overlap | clkbuf.overlap_ps | 30 ps max | 0.6 | 12.3 | 0 | met |
 
-Notes:
-1. In the CI run of 340bf8b the operating point of seed 3 at ss_cold did not converge, and the same happened to `convert` and `codes` at ss_cold. The rings' preset state is now given as `.ic` in `tune`, `codes` and `convert`. With it, seed 3 at ss_cold converges and reads 0.90% (`signoff sim signoff/traphos.toml tune --corner ss_cold --samples 5` on commit 60f3d74, where the other runs were stopped early to free the machine, so their figures are the CI run's).
-2. `codes` now runs its five levels as separate processes. The offset is exactly 0 on the schematic because the two rings are identical and start from the same preset. The figures at tt come from commit fc09f77 and those at ss_cold and ff_hot from commit 60f3d74, each by `signoff sim signoff/traphos.toml codes --corner C`. The conversion gain is 25.0 codes/V at tt, 16.9 at ss_cold and 32.0 at ff_hot. In the CI run of 340bf8b `codes` failed at ss_cold on the operating point and was stopped at tt and ff_hot.
-3. `convert` at tt and ff_hot is from the CI run of 340bf8b. Power is from VDD and VDDH together. At ss_cold the CI run of 340bf8b failed on the operating point, so the figures come from `signoff sim signoff/traphos.toml convert --corner ss_cold` on commit 60f3d74.
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction: DRC and LVS pass, area 16,579 um2 and wiring 1,587 fF, and `ring_range` read 74.8 and 168.0 MHz at ss_cold at 31 and 73 uA (limits 50 to 450 MHz) on the layout of d066b2c before its last Metal3 fix, which moved no device; the CI run prints every corner. Conversion gain from `tune`: 20.5, 15.3 and 24.8 codes/V at tt, ss_cold and ff_hot, and 15.4 codes/V from `codes` at ss_cold.
 
-The main curves of the tt record are below (`scripts/plot_convert.py`, from the CI run of 340bf8b at tt).
+![drawn ring](doc/ring_layout.png)
+
+The main curves of a tt record are below (`scripts/plot_convert.py`, from the CI run of 340bf8b at tt, on the schematic rings of the first cut).
 
 ![convert at tt](doc/convert_tt.png)
 
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command installed on the design machine, and reads its verdict from the last line: only SIGNOFF PASS is signed off. It also uses ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages).
+The project needs `signoff`, the sign-off command installed on the design machine, and reads its verdict from the last line: only SIGNOFF PASS is signed off. It also uses ngspice, xschem, Magic (the ring's layout script), KLayout's Python module (`$PYTHON_EXE`, for the layout picture) and the IHP SG13G2 PDK under `$PDK_ROOT`, GNU time (`/usr/bin/time`, for the CPU account), and Python 3 with numpy, scipy and pytest. `make convert` and `make test` check numpy and scipy before they simulate and install them with pip if they are missing; `.ci/run` also installs pytest and GNU time.
 
 | Command | What it does |
 |---|---|
-| `make convert` | Netlists the leaf cells and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power |
-| `make test` | Netlists the leaf cells, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints the pending list |
+| `make convert` | Netlists the leaf cells, draws and extracts the ring, and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power. It takes about 35 minutes on one core (1,976 CPU s of ngspice for `convert` at tt in the run of 3a11dd5, with 8 runs sharing 8 cores) |
+| `make test` | Builds the same, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the pending list, then runs `benches/outside/time20.sp` once and prints the CPU account in time20 runs |
 
 ## Ports
 
@@ -92,5 +87,7 @@ Bit i of QA is 1 when stage i of ring A had its p output above its n output at t
 | `benches/` | ngspice testbenches and their decoding scripts. `benches/blocks/` holds the block testbenches |
 | `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR and line fits |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of the measurement code, and planted faults in `tests/faults/` |
+| `layout/` | `ring.tcl`, the Magic script that draws one ring, and `ring_png.py`, which draws `doc/ring_layout.png` from its GDS |
+| `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `plot_convert.py` |
+| `tests/` | Unit tests of the measurement code and scripts, and planted faults in `tests/faults/` |
 | `doc/` | Design notes and the design review table |
