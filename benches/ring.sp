@@ -95,6 +95,8 @@ foreach current 31e-6 73e-6
   let freq = (1 - stopped) * fsum / 4e6
   echo "freq_mhz = $&freq"
 end
+* CPU time of both runs, read by the CPU account
+rusage time
 .endc
 
 .end

@@ -4,7 +4,8 @@ Design review
 Before design work the plan went through a review that worked concrete cases through
 it on paper and kept only faults that a failing case could show (R1 to R10). A second
 reading of the plan added cases C1 to C5. Once the first cut converted at tt, a review
-of its netlists, benches and results, with runs outside CI, added R11 to R19. Each finding is listed below with its failing
+of its netlists, benches and results, with runs outside CI, added R11 to R19, and the
+work on the drawn ring added X1. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -161,8 +162,10 @@ Findings
      - Stages whose starve devices set the current at every corner, a design target
        of 22 codes/V at every corner and crossing with every ring under 420 MHz, and
        .noise of vco_bias with the model.
-     - ``codes`` prints the gain at every corner, ``tune`` at the crossings outside CI.
-       The noise runs come with the model (pending).
+     - ``codes`` and ``tune`` print the gain at every corner (20.5, 15.3 and 24.8
+       codes/V from ``tune`` on the extracted ring, design notes, Open items). ``tune`` at
+       the crossings was not run (pending: crossing_runs). The noise runs come with the
+       model (pending).
    * - R15
      - ``tune`` loaded the rings with static sampler inputs at 5 ps and read 2.2 to
        2.6% more gain than ``codes``, which uses up the model's 3% agreement.
@@ -184,8 +187,10 @@ Findings
        18 uA at 0.8 V, above the 15.5 uA dead zone, so the starved ring follows the
        input again.
      - Serious
-     - The dead zone sized from that crossing.
-     - ``overload`` at ff_wcs outside CI (``benches/outside/solver.toml``).
+     - The dead zone sized from that crossing. Not done yet: gm_dc at ff_wcs still reads
+       17.1 uA at 0.8 V against the 15.5 uA dead zone (design notes, Crossing runs).
+     - ``overload`` at ff_wcs outside CI (``benches/outside/solver.toml``): not run yet
+       (pending: crossing_runs, and the overload rows).
    * - R18
      - Estimated wire loads sat inside the ring's leaf cells, which LVS of the drawn
        ring would refuse and the extraction would count twice.
@@ -201,3 +206,13 @@ Findings
      - Longer bias mirrors in a common-centroid array with dummies.
      - ``tune``'s mismatch samples at every corner (``linearity_mismatch``), which
        print fmax for each sample.
+   * - X1
+     - Found in this work: the macro benches on Magic's finger-by-finger extraction
+       cost about 2.5 times the CPU of the schematic ring, and the kit's model gives ng
+       fingers of one device less gate capacitance than the same fingers as separate
+       devices, so the merged netlist reads the ring about 8% fast at tt.
+     - Serious
+     - The macro benches read the extraction with fingers merged (``make extract``),
+       and ``ring_range`` in ``signoff/ring.toml`` keeps Magic's own netlist.
+     - ``tests/test_merge_fingers.py``; the ring bench at tt on both netlists (design
+       notes, Extracted ring in the macro benches). The 8% stands open.

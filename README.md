@@ -17,7 +17,7 @@ The analog macro (transconductor, level shifter, two rings, 32 samplers and the 
 
 ## Results
 
-Unless a cell says otherwise, every figure comes from `signoff run signoff/traphos.toml` on commit 3a11dd5 on 2026-12-22 (8 cores), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run was stopped while `codes` still ran at tt and ff_hot (marked CI: the CI run prints them). A row marked pending stands in `signoff/pending` with its reason.
+Unless a cell says otherwise, every figure comes from `signoff run signoff/traphos.toml` on commit 3a11dd5 on 2026-12-22 (8 cores), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run was stopped while `codes` still ran at tt and ff_hot; those figures come from the CI run of commit 77e1ff3 (`.ci/run` in a clean clone with an empty HOME, same circuits). A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -25,8 +25,8 @@ Unless a cell says otherwise, every figure comes from `signoff run signoff/traph
 | ring_fmax | tune.fmax_mhz | 450 MHz max | 235.3 | 178.6 | 268.7 | met |
 | linearity | tune.linearity_pct | 2% max | 1.19 | 0.73 | 2.03 | pending at ff_hot |
 | linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 3.32 | 2.70 | 2.98 | pending |
-| monotonic | codes.min_rise_codes | 1/32 code min | CI | 3.03 | CI | met at ss_cold |
-| offset | codes.offset_codes | reported | CI | 0 | CI | reported |
+| monotonic | codes.min_rise_codes | 1/32 code min | 4.09 | 3.03 | 4.84 | met (tt and ff_hot: CI run of 77e1ff3) |
+| offset | codes.offset_codes | reported | 0 | 0 | -0.03 | reported (tt and ff_hot: CI run of 77e1ff3) |
 | startup | startup.fundamental_ns | 20 ns max | 14.1 | 15.2 | 12.4 | met |
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.6 | 38.3 | 53.4 | met |
 | power | convert.power_mw | 3.2 mW max | 2.65 | 1.95 | 3.58 | met at tt, where it is specified |
@@ -39,13 +39,13 @@ Rows of the project's own configuration:
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | overload_fast, overload_starved_low, overload_starved_high | overload.* | 450 MHz max; 20 to 45 MHz | no figure | no figure | no figure | pending: the decoder refuses the starved window |
-| ring_in_range_low | tune.fmin_mhz, lowest of nominal and 5 samples | 70 MHz min | 99.2 | 76.7 | CI | met at tt and ss_cold |
+| ring_in_range_low | tune.fmin_mhz, lowest of nominal and 5 samples | 70 MHz min | 99.2 | 76.7 | 107.6 (CI run of 77e1ff3) | met |
 | sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.53 | 1.09 | 0.29 | pending at ss_cold |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
 | clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.4, 6.7 | 11.5, 10.6 | 5.0, 4.7 | met |
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 0.6 | 12.3 | 0 | met |
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction: DRC and LVS pass, area 16,579 um2 and wiring 1,587 fF, and `ring_range` read 74.8 and 168.0 MHz at ss_cold at 31 and 73 uA (limits 50 to 450 MHz) on the layout of d066b2c before its last Metal3 fix, which moved no device; the CI run prints every corner. Conversion gain from `tune`: 20.5, 15.3 and 24.8 codes/V at tt, ss_cold and ff_hot, and 15.4 codes/V from `codes` at ss_cold.
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the CI run of commit 77e1ff3: SIGNOFF PASS, with DRC and LVS clean, area 16,579 um2, wiring 1,601 fF, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 96.0 and 218.2 MHz at tt, 74.3 and 166.8 MHz at ss_cold and 100.9 and 248.1 MHz at ff_hot. Conversion gain from `tune`: 20.5, 15.3 and 24.8 codes/V at tt, ss_cold and ff_hot, and 20.8, 15.4 and 25.1 codes/V from `codes` (CI run of 77e1ff3).
 
 ![drawn ring](doc/ring_layout.png)
 
