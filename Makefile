@@ -42,7 +42,7 @@ build/gds/ring.gds: layout/ring.tcl
 # Magic extracts the drawn ring finger by finger (931 devices). The macro benches
 # simulate it with the fingers of each device merged back into one kit device of ng
 # fingers, as the schematic has them, with every wiring capacitance kept: 276 devices,
-# about 2.5 times less CPU per ring (design notes, Drawn ring).
+# about 2.5 times less CPU per ring (design notes, Extracted ring in the macro benches).
 extract: build/extracted/ring_merged.spice
 
 build/extracted/ring_merged.spice: build/gds/ring.gds $(NETLISTS) scripts/merge_fingers.py

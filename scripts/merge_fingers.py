@@ -57,7 +57,7 @@ def merge(lines):
         key = (device["model"], device["gate"], device["bulk"], first, second,
                value(params["w"]), value(params["l"]), others)
         if key not in groups:
-            groups[key] = {"drain": first, "source": second, "count": 0,
+            groups[key] = {"index": len(order), "drain": first, "source": second, "count": 0,
                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
             order.append(key)
             out.append(("device", key))
@@ -76,7 +76,7 @@ def merge(lines):
         model, gate, bulk, _, _, width, length, others = item
         group = groups[item]
         text.append(
-            f"XM{order.index(item)} {group['drain']} {gate} {group['source']} {bulk} {model}"
+            f"XM{group['index']} {group['drain']} {gate} {group['source']} {bulk} {model}"
             f" w={width * group['count']:.6g} l={length:.6g} ng={group['count']}"
             f" ad={group['ad']:.6g} as={group['as']:.6g}"
             f" pd={group['pd']:.6g} ps={group['ps']:.6g}"
