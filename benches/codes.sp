@@ -29,13 +29,19 @@ xendrive en enideal vdrive 0 sg13g2_buf_1
 + v(xdut.pb8)={vdd} v(xdut.nb8)=0 v(xdut.pb9)=0 v(xdut.nb9)={vdd} v(xdut.pb10)={vdd} v(xdut.nb10)=0 v(xdut.pb11)=0 v(xdut.nb11)={vdd}
 + v(xdut.pb12)={vdd} v(xdut.nb12)=0 v(xdut.pb13)=0 v(xdut.nb13)={vdd} v(xdut.pb14)={vdd} v(xdut.nb14)=0 v(xdut.pb15)=0 v(xdut.nb15)={vdd}
 
+* The maximum step reaches .control through .csparam (design notes, Time step and
+* solver settings).
+.param tmax=1.5e-11
+.csparam step = {tmax}
+
 .control
 set num_threads=1
 set filetype=binary
 save v(clk) v(vdd) v(inp) v(inn)
 + v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)
 + v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
-tran 10p 390n 0 10p
+echo "note: maximum step $&step s"
+tran 10p 390n 0 $&step
 rusage time
 write codes.raw
 .endc

@@ -38,6 +38,11 @@ xendrive en enideal vdrive 0 sg13g2_buf_1
 + v(pb8)={vdd} v(nb8)=0 v(pb9)=0 v(nb9)={vdd} v(pb10)={vdd} v(nb10)=0 v(pb11)=0 v(nb11)={vdd}
 + v(pb12)={vdd} v(nb12)=0 v(pb13)=0 v(nb13)={vdd} v(pb14)={vdd} v(nb14)=0 v(pb15)=0 v(nb15)={vdd}
 
+* The maximum step reaches .control through .csparam (design notes, Time step and
+* solver settings).
+.param tmax=1.5e-11
+.csparam step = {tmax}
+
 .control
 set num_threads=1
 set filetype=binary
@@ -46,7 +51,8 @@ save v(vdd) v(inp) v(inn)
 + v(na0) v(na1) v(na2) v(na3) v(na4) v(na5) v(na6) v(na7) v(na8) v(na9) v(na10) v(na11) v(na12) v(na13) v(na14) v(na15)
 + v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7) v(pb8) v(pb9) v(pb10) v(pb11) v(pb12) v(pb13) v(pb14) v(pb15)
 + v(nb0) v(nb1) v(nb2) v(nb3) v(nb4) v(nb5) v(nb6) v(nb7) v(nb8) v(nb9) v(nb10) v(nb11) v(nb12) v(nb13) v(nb14) v(nb15)
-tran 10p 242n 0 10p
+echo "note: maximum step $&step s"
+tran 10p 242n 0 $&step
 rusage time
 write overload.raw
 .endc

@@ -36,6 +36,11 @@ xendrive en enideal vdrive 0 sg13g2_buf_1
 + v(pb8)=0 v(nb8)=0 v(pb9)={vdd} v(nb9)={vdd} v(pb10)=0 v(nb10)=0 v(pb11)={vdd} v(nb11)={vdd}
 + v(pb12)=0 v(nb12)=0 v(pb13)={vdd} v(nb13)={vdd} v(pb14)=0 v(nb14)=0 v(pb15)={vdd} v(nb15)={vdd}
 
+* The maximum step reaches .control through .csparam (design notes, Time step and
+* solver settings).
+.param tmax=1.5e-11
+.csparam step = {tmax}
+
 .control
 set num_threads=1
 set filetype=binary
@@ -48,7 +53,8 @@ save v(vdd) v(en) v(ia) v(ib)
 + v(pb8) v(pb9) v(pb10) v(pb11) v(pb12) v(pb13) v(pb14) v(pb15)
 + v(nb0) v(nb1) v(nb2) v(nb3) v(nb4) v(nb5) v(nb6) v(nb7)
 + v(nb8) v(nb9) v(nb10) v(nb11) v(nb12) v(nb13) v(nb14) v(nb15)
-tran 10p 80n 0 10p
+echo "note: maximum step $&step s"
+tran 10p 80n 0 $&step
 rusage time
 write startup.raw
 .endc

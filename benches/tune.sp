@@ -13,11 +13,15 @@ ibias vbias ibias dc 10u
 rbias vbias ibias 10meg
 
 * INPUT STEPS, 200 OHM PER SIDE
-* Levels -0.4 to 0.4 V in 0.1 V steps, 11 ns each from 20 ns.
-vinp sourcep 0 pwl(0n 0.8 31n 0.8 31.1n 0.85 42n 0.85 42.1n 0.9 53n 0.9 53.1n 0.95 64n 0.95 64.1n 1 75n 1
-+ 75.1n 1.05 86n 1.05 86.1n 1.1 97n 1.1 97.1n 1.15 108n 1.15 108.1n 1.2)
-vinn sourcen 0 pwl(0n 1.2 31n 1.2 31.1n 1.15 42n 1.15 42.1n 1.1 53n 1.1 53.1n 1.05 64n 1.05 64.1n 1 75n 1
-+ 75.1n 0.95 86n 0.95 86.1n 0.9 97n 0.9 97.1n 0.85 108n 0.85 108.1n 0.8)
+* Levels -0.4 to 0.4 V in 0.1 V steps, 17 ns each from 20 ns. The bias of a ring at low
+* current settles with a time constant of a few ns, so each level is read from 9 ns
+* after its step (design notes, Open items).
+vinp sourcep 0 pwl(0n 0.8 37n 0.8 37.1n 0.85 54n 0.85 54.1n 0.9 71n 0.9 71.1n 0.95 88n 0.95
++ 88.1n 1 105n 1 105.1n 1.05 122n 1.05 122.1n 1.1 139n 1.1 139.1n 1.15 156n 1.15 156.1n 1.2
++ 173n 1.2)
+vinn sourcen 0 pwl(0n 1.2 37n 1.2 37.1n 1.15 54n 1.15 54.1n 1.1 71n 1.1 71.1n 1.05 88n 1.05
++ 88.1n 1 105n 1 105.1n 0.95 122n 0.95 122.1n 0.9 139n 0.9 139.1n 0.85 156n 0.85 156.1n 0.8
++ 173n 0.8)
 rinp sourcep inp 200
 rinn sourcen inn 200
 
@@ -39,7 +43,7 @@ xendrive en enideal vdrive 0 sg13g2_buf_1
 + v(pb8)={vdd} v(nb8)=0 v(pb9)=0 v(nb9)={vdd} v(pb10)={vdd} v(nb10)=0 v(pb11)=0 v(nb11)={vdd}
 + v(pb12)={vdd} v(nb12)=0 v(pb13)=0 v(nb13)={vdd} v(pb14)={vdd} v(nb14)=0 v(pb15)=0 v(nb15)={vdd}
 
-.param tmax=1e-11
+.param tmax=1.5e-11
 .csparam step = {tmax}
 
 .control
@@ -51,7 +55,7 @@ save v(vdd) v(inp) v(inn)
 + v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7) v(pb8) v(pb9) v(pb10) v(pb11) v(pb12) v(pb13) v(pb14) v(pb15)
 + v(nb0) v(nb1) v(nb2) v(nb3) v(nb4) v(nb5) v(nb6) v(nb7) v(nb8) v(nb9) v(nb10) v(nb11) v(nb12) v(nb13) v(nb14) v(nb15)
 echo "note: maximum step $&step s"
-tran 1p 119n 0 $&step
+tran 1p 173n 0 $&step
 rusage time
 write tune.raw
 .endc

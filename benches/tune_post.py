@@ -10,8 +10,8 @@ from traphos import fit, phases, rawfile  # noqa: E402
 
 LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
 FIRST = 20e-9
-SEGMENT = 11e-9
-SETTLE = 3e-9
+SEGMENT = 17e-9
+SETTLE = 9e-9
 SAMPLE_RATE = 500e6
 
 

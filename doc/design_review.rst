@@ -5,7 +5,7 @@ Before design work the plan went through a review that worked concrete cases thr
 it on paper and kept only faults that a failing case could show (R1 to R10). A second
 reading of the plan added cases C1 to C5. Once the first cut converted at tt, a review
 of its netlists, benches and results, with runs outside CI, added R11 to R19, and the
-work on the drawn ring added X1. Each finding is listed below with its failing
+work on the drawn ring added X1 and X2. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -133,8 +133,9 @@ Findings
      - At ss_cold the latest sampler output crosses VDD/2 1.35 ns after the sampling
        edge, so the encoder's capture edge at 55% duty can read a bit in flight.
      - Serious
-     - Samplers settle within 1.0 ns at every corner. The flow takes the measured
-       settling and hold times into its constraints.
+     - Samplers settle within 1.0 ns at every corner: the master's input NMOS at 1u
+       and its clocked foot at 1.5u (design notes, Open items). The flow takes the
+       measured settling and hold times into its constraints.
      - Project row ``sampler_settling`` on ``convert`` at every corner. The flow is
        not built yet (pending).
    * - R12
@@ -151,7 +152,7 @@ Findings
      - Serious
      - ``startup`` on the tuning path alone, overload levels in their own bench
        without mismatch samples, ``codes`` in one staircase, trap with reltol=1e-3 and
-       KLU, ``tune`` at 10 ps, each chosen by recorded accuracy checks.
+       KLU, every macro bench at 15 ps, each chosen by recorded accuracy checks.
      - The CPU account that ``make test`` prints at the end of every CI log, in time20
        runs on the same machine (design notes, CPU account).
    * - R14
@@ -171,7 +172,7 @@ Findings
        2.6% more gain than ``codes``, which uses up the model's 3% agreement.
      - Serious
      - The rings' loads are the samplers' input halves with their clock running
-       through kit buffers, at the same 10 ps step as ``codes``.
+       through kit buffers, at the same 15 ps step as ``codes``.
      - ``tune``, ``overload``, ``startup`` and the ring bench use the clocked loads.
        ``gain_agreement`` comes with the model (pending).
    * - R16
@@ -205,7 +206,10 @@ Findings
      - Serious
      - Longer bias mirrors in a common-centroid array with dummies.
      - ``tune``'s mismatch samples at every corner (``linearity_mismatch``), which
-       print fmax for each sample.
+       print fmax for each sample. Over the 10 rings of the five samples at 0 V the
+       frequency spread was 2.03% (one sigma) at tt, 2.39% at ss_cold and 1.73% at
+       ff_hot, and fmax at ff_hot at most 276.0 MHz (outside run, design notes, Open
+       items); ten rings give only a rough sigma.
    * - X1
      - Found in this work: the macro benches on Magic's finger-by-finger extraction
        cost about 2.5 times the CPU of the schematic ring, and the kit's model gives ng
@@ -216,3 +220,14 @@ Findings
        and ``ring_range`` in ``signoff/ring.toml`` keeps Magic's own netlist.
      - ``tests/test_merge_fingers.py``; the ring bench at tt on both netlists (design
        notes, Extracted ring in the macro benches). The 8% stands open.
+   * - X2
+     - Found in this work: ``tune`` read each level 3 ns after its step, while the
+       ring that the step sped up from low current was still settling on VBP (the
+       gates of 32 starve PMOS), so every level but the first read short and
+       linearity read 2.03% of span at ff_hot.
+     - Serious
+     - ``tune`` holds each level 17 ns and reads it from 9 ns after its step.
+     - ``tune`` at every corner and mismatch sample (``linearity``,
+       ``linearity_mismatch``); the settling of each level was read from windows at
+       3, 6, 9 and 12 ns in outside runs (design notes, Open items).
+

@@ -30,7 +30,7 @@ set sizes {
     MKB  nmos 7.5  2    15
     MKC  nmos 3    2    6
     MPK  pmos 1    0.5  1
-    MPC  pmos 5    0.5  5
+    MPC  pmos 6    0.5  6
     MPX  pmos 2    0.2  2
     MPS  pmos 9    0.2  9
     MPD  pmos 6    0.26 6

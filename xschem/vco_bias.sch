@@ -80,15 +80,15 @@ C {lab_pin.sym} 2100 0 0 1 {name=lMPKB lab=VDD}
 C {lab_pin.sym} 2100 30 0 1 {name=lMPKD lab=VKP}
 C {lab_pin.sym} 2100 -30 0 1 {name=lMPKS lab=VDD}
 T {Clamp reference diode} 2020 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPC l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPC l=0.5u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 240 260 0 0 {name=lMPCG lab=VKP}
 C {lab_pin.sym} 280 260 0 1 {name=lMPCB lab=VDD}
 C {lab_pin.sym} 280 290 0 1 {name=lMPCD lab=CLP}
 C {lab_pin.sym} 280 230 0 1 {name=lMPCS lab=VDD}
-T {5 Ika against half the diode current,
-so the clamp starts near 78 uA of CTL current} 200 305 0 0 0.2 0.2 {}
+T {6 Ika against half the diode current, so the clamp starts
+near 90 uA of CTL current, 25% above full scale for mismatch} 200 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
