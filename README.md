@@ -17,19 +17,19 @@ The analog macro (transconductor, level shifter, two rings, 32 samplers and the 
 
 ## Results
 
-Unless a cell says otherwise, every figure comes from `signoff run signoff/traphos.toml` on commit 3a11dd5 on 2026-12-22 (8 cores), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run was stopped while `codes` still ran at tt and ff_hot; those figures come from the CI run of commit 77e1ff3 (`.ci/run` in a clean clone with an empty HOME, same circuits). A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit 15b3fea (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ring_fmin | tune.fmin_mhz | 50 MHz min | 106.2 | 81.9 | 113.5 | met |
-| ring_fmax | tune.fmax_mhz | 450 MHz max | 235.3 | 178.6 | 268.7 | met |
-| linearity | tune.linearity_pct | 2% max | 1.19 | 0.73 | 2.03 | pending at ff_hot |
-| linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 3.32 | 2.70 | 2.98 | pending |
-| monotonic | codes.min_rise_codes | 1/32 code min | 4.09 | 3.03 | 4.84 | met (tt and ff_hot: CI run of 77e1ff3) |
-| offset | codes.offset_codes | reported | 0 | 0 | -0.03 | reported (tt and ff_hot: CI run of 77e1ff3) |
-| startup | startup.fundamental_ns | 20 ns max | 14.1 | 15.2 | 12.4 | met |
-| conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.6 | 38.3 | 53.4 | met |
-| power | convert.power_mw | 3.2 mW max | 2.65 | 1.95 | 3.58 | met at tt, where it is specified |
+| ring_fmin | tune.fmin_mhz | 50 MHz min | 102.7 | 81.4 | 110.5 | met |
+| ring_fmax | tune.fmax_mhz | 450 MHz max | 232.7 | 176.2 | 268.7 | met |
+| linearity | tune.linearity_pct | 2% max | 0.43 | 0.28 | 0.21 | met |
+| linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 0.45 | 0.46 | 0.26 | met |
+| monotonic | codes.min_rise_codes | 1/32 code min | 4.06 | 3.00 | 5.00 | met |
+| offset | codes.offset_codes | reported | 0 | 0 | -0.03 | reported |
+| startup | startup.fundamental_ns | 20 ns max | 13.6 | 16.0 | 12.6 | met |
+| conversion_typical, conversion | convert.sndr_db | 38 dB min | 42.3 | 41.3 | 52.3 | met |
+| power | convert.power_mw | 3.2 mW max | 2.72 | | | met at tt, where it is specified |
 | snr, sndr, sndr_stretch | model | 49, 38, 45 dB | | | | pending, no model yet |
 | gain_agreement | codes.gain_error_pct | 3% max | | | | pending, no model yet |
 | encoder rows | encoder, reset, flow | | | | | pending, no encoder yet |
@@ -38,14 +38,16 @@ Rows of the project's own configuration:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| overload_fast, overload_starved_low, overload_starved_high | overload.* | 450 MHz max; 20 to 45 MHz | no figure | no figure | no figure | pending: the decoder refuses the starved window |
-| ring_in_range_low | tune.fmin_mhz, lowest of nominal and 5 samples | 70 MHz min | 99.2 | 76.7 | 107.6 (CI run of 77e1ff3) | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.53 | 1.09 | 0.29 | pending at ss_cold |
+| overload_fast | overload.overload_fast_mhz | 450 MHz max | 265.0 | 198.2 | no figure | pending: at ff_hot the decoder refuses the starved window |
+| overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 0, 7.0 | 0, 0 | no figure | pending: the starved ring stops |
+| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 102.7 | 81.4 | 110.5 | met |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.52 | 0.88 | 0.48 | met |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
-| clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.4, 6.7 | 11.5, 10.6 | 5.0, 4.7 | met |
-| clock_overlap | clkbuf.overlap_ps | 30 ps max | 0.6 | 12.3 | 0 | met |
+| clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.7 | 11.0, 10.6 | 4.7, 4.7 | met |
+| clock_overlap | clkbuf.overlap_ps | 30 ps max | 6.8 | 20.4 | 0 | met |
+| startup_shifter_crossing | startup.fundamental_ns at ss_cold with VDDH 3.6 V | 20 ns max | | 15.0 | | met |
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the CI run of commit 77e1ff3: SIGNOFF PASS, with DRC and LVS clean, area 16,579 um2, wiring 1,601 fF, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 96.0 and 218.2 MHz at tt, 74.3 and 166.8 MHz at ss_cold and 100.9 and 248.1 MHz at ff_hot. Conversion gain from `tune`: 20.5, 15.3 and 24.8 codes/V at tt, ss_cold and ff_hot, and 20.8, 15.4 and 25.1 codes/V from `codes` (CI run of 77e1ff3).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 16,579 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 94.4 and 216.9 MHz at tt, 73.2 and 165.5 MHz at ss_cold and 99.3 and 249.5 MHz at ff_hot. Conversion gain from `tune`: 20.5, 15.1 and 25.1 codes/V at tt, ss_cold and ff_hot (20.6, 15.2 and 25.2 from `codes`), below the design target of 22 codes/V at tt and ss_cold (design notes, Open items). One sign-off run of both configurations cost 175.0 time20 runs of CPU, over the budget of 167 (pending: cpu_budget).
 
 ![drawn ring](doc/ring_layout.png)
 
@@ -60,7 +62,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make convert` | Netlists the leaf cells, draws and extracts the ring, and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power. It takes about 35 minutes on one core (1,976 CPU s of ngspice for `convert` at tt in the run of 3a11dd5, with 8 runs sharing 8 cores) |
+| `make convert` | Netlists the leaf cells, draws and extracts the ring, and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power. It takes about 30 minutes on one core (1,707 CPU s of ngspice for `convert` at tt in the CI run of 15b3fea, with 8 runs sharing 8 cores) |
 | `make test` | Builds the same, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the pending list, then runs `benches/outside/time20.sp` once and prints the CPU account in time20 runs |
 
 ## Ports
