@@ -47,7 +47,7 @@ Rows of the project's own configuration:
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 6.8 | 20.4 | 0 | met |
 | startup_shifter_crossing | startup.fundamental_ns at ss_cold with VDDH 3.6 V | 20 ns max | | 15.0 | | met |
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 16,579 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 94.4 and 216.9 MHz at tt, 73.2 and 165.5 MHz at ss_cold and 99.3 and 249.5 MHz at ff_hot. Conversion gain from `tune`: 20.5, 15.1 and 25.1 codes/V at tt, ss_cold and ff_hot (20.6, 15.2 and 25.2 from `codes`), below the design target of 22 codes/V at tt and ss_cold (design notes, Open items). One sign-off run of both configurations cost 175.0 time20 runs of CPU, over the budget of 167 (pending: cpu_budget).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 16,579 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 94.4 and 216.9 MHz at tt, 73.2 and 165.5 MHz at ss_cold and 99.3 and 249.5 MHz at ff_hot. Conversion gain from `tune`: 20.5, 15.1 and 25.1 codes/V at tt, ss_cold and ff_hot (20.6, 15.2 and 25.2 from `codes`), below the design target of 22 codes/V at tt and ss_cold (design notes, Open items). One sign-off run of both configurations cost 175.0 time20 runs of CPU in this run (time20 160 s) and 141.5 in the CI run of 50fa8f5 (same circuits and benches, time20 194 s), against a budget of 167 (pending: cpu_budget).
 
 ![drawn ring](doc/ring_layout.png)
 
