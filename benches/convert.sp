@@ -29,9 +29,7 @@ xendrive en enideal vdrive 0 sg13g2_buf_1
 + v(xdut.pb8)={vdd} v(xdut.nb8)=0 v(xdut.pb9)=0 v(xdut.nb9)={vdd} v(xdut.pb10)={vdd} v(xdut.nb10)=0 v(xdut.pb11)=0 v(xdut.nb11)={vdd}
 + v(xdut.pb12)={vdd} v(xdut.nb12)=0 v(xdut.pb13)=0 v(xdut.nb13)={vdd} v(xdut.pb14)={vdd} v(xdut.nb14)=0 v(xdut.pb15)=0 v(xdut.nb15)={vdd}
 
-* The maximum step reaches .control through .csparam (design notes, Time step and
-* solver settings).
-.param tmax=1.5e-11
+.include step.spice
 .csparam step = {tmax}
 
 .control

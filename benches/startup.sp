@@ -36,9 +36,7 @@ xendrive en enideal vdrive 0 sg13g2_buf_1
 + v(pb8)=0 v(nb8)=0 v(pb9)={vdd} v(nb9)={vdd} v(pb10)=0 v(nb10)=0 v(pb11)={vdd} v(nb11)={vdd}
 + v(pb12)=0 v(nb12)=0 v(pb13)={vdd} v(nb13)={vdd} v(pb14)=0 v(nb14)=0 v(pb15)={vdd} v(nb15)={vdd}
 
-* The maximum step reaches .control through .csparam (design notes, Time step and
-* solver settings).
-.param tmax=1.5e-11
+.include step.spice
 .csparam step = {tmax}
 
 .control

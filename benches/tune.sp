@@ -43,7 +43,7 @@ xendrive en enideal vdrive 0 sg13g2_buf_1
 + v(pb8)={vdd} v(nb8)=0 v(pb9)=0 v(nb9)={vdd} v(pb10)={vdd} v(nb10)=0 v(pb11)=0 v(nb11)={vdd}
 + v(pb12)={vdd} v(nb12)=0 v(pb13)=0 v(nb13)={vdd} v(pb14)={vdd} v(nb14)=0 v(pb15)=0 v(nb15)={vdd}
 
-.param tmax=1.5e-11
+.include step.spice
 .csparam step = {tmax}
 
 .control
