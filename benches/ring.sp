@@ -65,15 +65,20 @@ xln15 n15 ckl1 vdd 0 sampler_input
 + v(p8)={vdd} v(n8)=0 v(p9)=0 v(n9)={vdd} v(p10)={vdd} v(n10)=0 v(p11)=0 v(n11)={vdd}
 + v(p12)={vdd} v(n12)=0 v(p13)=0 v(n13)={vdd} v(p14)={vdd} v(n14)=0 v(p15)=0 v(n15)={vdd}
 
+.include step.spice
+.csparam step = {tmax}
+
 .control
 set num_threads=1
 save v(vdd) v(p0) v(n0) v(p8) v(n8)
+echo "note: maximum step $&step s"
 
 * Lowest and highest control current over full scale.
 foreach current 31e-6 73e-6
   alterparam ictl = $current
   reset
-  tran 10p 60n 0 10p
+  * 30 ns from 15 ns holds two periods or more down to 67 MHz.
+  tran 10p 45n 0 $&step
   let vth = 0.5 * mean(v(vdd))
   let npts = length(time)
   let inwin = time ge 15e-9

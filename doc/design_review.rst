@@ -5,7 +5,7 @@ Before design work the plan went through a review that worked concrete cases thr
 it on paper and kept only faults that a failing case could show (R1 to R10). A second
 reading of the plan added cases C1 to C5. Once the first cut converted at tt, a review
 of its netlists, benches and results, with runs outside CI, added R11 to R19, and the
-work on the drawn ring added X1 and X2. Each finding is listed below with its failing
+work on the drawn ring added X1 to X3. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -26,7 +26,8 @@ Findings
        near fs, so the modulo-32 advance wraps and twice full scale reads as a small
        or reversed code.
      - Serious
-     - ``vco_bias`` clamps the starve current and adds a keep-alive current. The
+     - ``vco_bias`` clamps the starve current and adds a keep-alive current of 2 Ika
+       into VBP, which runs the starved ring at 30 to 41 MHz on the extracted ring. The
        encoder raises OVR below 3 codes and clamps CODE.
      - ``overload`` at every corner with +-0.8 and +-2.0 V, held by the project rows
        ``overload_fast``, ``overload_starved_low`` and ``overload_starved_high``, and
@@ -152,7 +153,8 @@ Findings
      - Serious
      - ``startup`` on the tuning path alone, overload levels in their own bench
        without mismatch samples, ``codes`` in one staircase, trap with reltol=1e-3 and
-       KLU, every macro bench at 15 ps, each chosen by recorded accuracy checks.
+       KLU, every macro bench and the drawn ring's bench at 17.5 ps, each chosen by
+       recorded accuracy checks.
      - The CPU account that ``make test`` prints at the end of every CI log, in time20
        runs on the same machine (design notes, CPU account).
    * - R14
@@ -163,16 +165,15 @@ Findings
      - Stages whose starve devices set the current at every corner, a design target
        of 22 codes/V at every corner and crossing with every ring under 420 MHz, and
        .noise of vco_bias with the model.
-     - ``codes`` and ``tune`` print the gain at every corner (20.5, 15.3 and 24.8
-       codes/V from ``tune`` on the extracted ring, design notes, Open items). ``tune`` at
-       the crossings was not run (pending: crossing_runs). The noise runs come with the
-       model (pending).
+     - ``codes`` and ``tune`` print the gain at every corner (README, Results). The
+       target is missed at tt and ss_cold (pending: conversion_gain); ``tune`` was not
+       run at the crossings. The noise runs come with the model (pending).
    * - R15
      - ``tune`` loaded the rings with static sampler inputs at 5 ps and read 2.2 to
        2.6% more gain than ``codes``, which uses up the model's 3% agreement.
      - Serious
      - The rings' loads are the samplers' input halves with their clock running
-       through kit buffers, at the same 15 ps step as ``codes``.
+       through kit buffers, at the same step as ``codes``.
      - ``tune``, ``overload``, ``startup`` and the ring bench use the clocked loads.
        ``gain_agreement`` comes with the model (pending).
    * - R16
@@ -188,10 +189,12 @@ Findings
        18 uA at 0.8 V, above the 15.5 uA dead zone, so the starved ring follows the
        input again.
      - Serious
-     - The dead zone sized from that crossing. Not done yet: gm_dc at ff_wcs still reads
-       17.1 uA at 0.8 V against the 15.5 uA dead zone (design notes, Crossing runs).
-     - ``overload`` at ff_wcs outside CI (``benches/outside/solver.toml``): not run yet
-       (pending: crossing_runs, and the overload rows).
+     - The dead zone raised from 2.5 to 3 Ika (18.6 uA) and the keep-alive from Ika/3
+       to 2 Ika, so the starved ring runs on the keep-alive rather than stopping. On the
+       schematic ring the dead zone then holds 17.1 uA at tt and ss_cold but not at
+       ff_hot (design notes, Ring under Design failures).
+     - ``overload`` at ff_wcs outside CI (``benches/outside/solver.toml``; design
+       notes, Crossing runs). Pending: dead_zone_crossing.
    * - R18
      - Estimated wire loads sat inside the ring's leaf cells, which LVS of the drawn
        ring would refuse and the extraction would count twice.
@@ -230,4 +233,19 @@ Findings
      - ``tune`` at every corner and mismatch sample (``linearity``,
        ``linearity_mismatch``); the settling of each level was read from windows at
        3, 6, 9 and 12 ns in outside runs (design notes, Open items).
+   * - X3
+     - Found in this work: ``tune`` reads each level over 8 ns, less than one period
+       of the slow ring (about 10 ns at tt and 12 ns at ss_cold), and the rising
+       events of the 32 loop nodes are not evenly spaced (0.79 to 1.36 times their
+       mean at tt), so the least-squares rate of a window shorter than a period swings
+       by up to about 1% of the slow ring's frequency with the window's position,
+       about 0.4% of span, while the same ring's period from each node to its own
+       next rise spreads by 0.15%.
+     - Minor
+     - Not fixed. The reading errs towards a larger linearity figure, which stays
+       under its limits. A reading over whole periods needs levels longer by about
+       4 ns, which the CPU budget does not hold; an estimator that takes the phase of
+       all 32 nodes at each instant is the other way.
+     - Outside reading of the raw files of the CI run of 50fa8f5 (design notes, Open
+       items).
 

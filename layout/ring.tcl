@@ -26,8 +26,8 @@ set sizes {
     MCM  nmos 18   1    9
     MCQ  nmos 4    1    2
     MKA  nmos 3    2    6
-    MKM  nmos 1    2    2
-    MKB  nmos 7.5  2    15
+    MKM  nmos 6    2    12
+    MKB  nmos 9    2    18
     MKC  nmos 3    2    6
     MPK  pmos 1    0.5  1
     MPC  pmos 6    0.5  6

@@ -47,23 +47,24 @@ C {lab_pin.sym} 1060 0 0 1 {name=lMKAB lab=VSS}
 C {lab_pin.sym} 1060 -30 0 1 {name=lMKAD lab=KA}
 C {lab_pin.sym} 1060 30 0 1 {name=lMKAS lab=VSS}
 T {KA diode, 6 x 0.5u/2u at 6.2 uA} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MKM l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MKM l=2u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 1280 0 0 0 {name=lMKMG lab=KA}
 C {lab_pin.sym} 1320 0 0 1 {name=lMKMB lab=VSS}
 C {lab_pin.sym} 1320 -30 0 1 {name=lMKMD lab=VBP}
 C {lab_pin.sym} 1320 30 0 1 {name=lMKMS lab=VSS}
-T {Keep-alive of Ika/3 into VBP} 1240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MKB l=2u w=7.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Keep-alive of 2 Ika into VBP, 12.4 uA: the starved ring
+runs near 30 MHz on it (Ika/3 stopped it)} 1240 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MKB l=2u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.55p ad=2.55p ps=15.68u pd=15.68u}
+as=3.06p ad=3.06p ps=18.68u pd=18.68u}
 C {lab_pin.sym} 1540 0 0 0 {name=lMKBG lab=KA}
 C {lab_pin.sym} 1580 0 0 1 {name=lMKBB lab=VSS}
 C {lab_pin.sym} 1580 -30 0 1 {name=lMKBD lab=CTL}
 C {lab_pin.sym} 1580 30 0 1 {name=lMKBS lab=VSS}
-T {Bleed of 2.5 Ika. CTL stays at ground up to 15.5 uA,
-so at +-0.8 V (13 uA) the starved ring runs on the keep-alive alone} 1500 45 0 0 0.2 0.2 {}
+T {Bleed of 3 Ika. CTL stays at ground up to 18.6 uA,
+so at +-0.8 V (up to 17 uA at ff with wcs) the starved ring runs on the keep-alive alone} 1500 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MKC l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
