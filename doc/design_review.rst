@@ -94,7 +94,8 @@ Findings
        the gain by up to 0.8%.
      - Minor
      - The same 10 ps step in both, and the gain from the slope through five levels.
-     - ``codes`` uses a 10 ps step. The model is not built yet (pending).
+     - Every macro bench takes its step from ``benches/step.spice`` (17.5 ps), which the
+       model's curves will use too. The model is not built yet (pending).
    * - C1
      - A starved ring at 45 MHz advances 2.88 codes, which the encoder reads as 3 in
        most samples, so OVR stays low in a deep overload.
@@ -122,8 +123,9 @@ Findings
      - Serious
      - The shifter is sized for that crossing.
      - Project row ``startup_shifter_crossing`` runs ``startup`` at ss_cold with
-       VDDH 3.6 V. The shifter flips there, and the row reads 20.8 ns for the same
-       slow-ring reason as the startup row, so both stand in the pending list.
+       VDDH 3.6 V. The shifter flips there, and the row reads 14.4 ns (CI run of
+       2e87d37), against 20.8 ns on the first cut, which had the same slow-ring cause
+       as the startup row (R12).
    * - C5
      - Encoder timing closed at 50% duty can fail at 45% or 55%.
      - Minor
@@ -156,7 +158,8 @@ Findings
        KLU, every macro bench and the drawn ring's bench at 17.5 ps, each chosen by
        recorded accuracy checks.
      - The CPU account that ``make test`` prints at the end of every CI log, in time20
-       runs on the same machine (design notes, CPU account).
+       runs on the same machine: 135.1 runs in the CI run of 2e87d37 (design notes, CPU
+       account).
    * - R14
      - The ring's slope in MHz per uA falls from tt to ss_cold, so the gain spreads
        2.9 times over the operating range (13.3 codes/V at slow and hot), and

@@ -17,19 +17,19 @@ The analog macro (transconductor, level shifter, two rings, 32 samplers and the 
 
 ## Results
 
-Every figure here comes from the CI run of commit 15b3fea (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit 2e87d37 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ring_fmin | tune.fmin_mhz | 50 MHz min | 102.7 | 81.4 | 110.5 | met |
-| ring_fmax | tune.fmax_mhz | 450 MHz max | 232.7 | 176.2 | 268.7 | met |
-| linearity | tune.linearity_pct | 2% max | 0.43 | 0.28 | 0.21 | met |
-| linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 0.45 | 0.46 | 0.26 | met |
-| monotonic | codes.min_rise_codes | 1/32 code min | 4.06 | 3.00 | 5.00 | met |
-| offset | codes.offset_codes | reported | 0 | 0 | -0.03 | reported |
-| startup | startup.fundamental_ns | 20 ns max | 13.6 | 16.0 | 12.6 | met |
-| conversion_typical, conversion | convert.sndr_db | 38 dB min | 42.3 | 41.3 | 52.3 | met |
-| power | convert.power_mw | 3.2 mW max | 2.72 | | | met at tt, where it is specified |
+| ring_fmin | tune.fmin_mhz | 50 MHz min | 110.7 | 86.9 | 120.9 | met |
+| ring_fmax | tune.fmax_mhz | 450 MHz max | 236.6 | 178.5 | 274.3 | met |
+| linearity | tune.linearity_pct | 2% max | 0.41 | 0.28 | 0.20 | met |
+| linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 0.63 | 0.71 | 0.46 | met |
+| monotonic | codes.min_rise_codes | 1/32 code min | 3.97 | 2.91 | 4.88 | met |
+| offset | codes.offset_codes | reported | -0.03 | 0 | 0 | reported |
+| startup | startup.fundamental_ns | 20 ns max | 13.0 | 14.7 | 11.8 | met |
+| conversion_typical, conversion | convert.sndr_db | 38 dB min | 38.2 | 41.4 | 43.1 | met, with 0.2 dB to spare at tt (design notes, Open items) |
+| power | convert.power_mw | 3.2 mW max | 2.77 | | | met at tt, where it is specified |
 | snr, sndr, sndr_stretch | model | 49, 38, 45 dB | | | | pending, no model yet |
 | gain_agreement | codes.gain_error_pct | 3% max | | | | pending, no model yet |
 | encoder rows | encoder, reset, flow | | | | | pending, no encoder yet |
@@ -38,16 +38,16 @@ Rows of the project's own configuration:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| overload_fast | overload.overload_fast_mhz | 450 MHz max | 265.0 | 198.2 | no figure | pending: at ff_hot the decoder refuses the starved window |
-| overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 0, 7.0 | 0, 0 | no figure | pending: the starved ring stops |
-| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 102.7 | 81.4 | 110.5 | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.52 | 0.88 | 0.48 | met |
+| overload_fast | overload.overload_fast_mhz | 450 MHz max | 273.0 | 203.2 | 322.7 | met |
+| overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 35.4 to 36.7 | 30.8 to 32.2 | 33.7 to 40.7 | met; missed at the ff and wcs crossing (pending: dead_zone_crossing) |
+| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 110.7 | 86.9 | 120.9 | met |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.42 | 0.68 | 0.33 | met; the block bench misses it at the ss and bcs crossing (pending: sampler_crossing) |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
 | clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.7 | 11.0, 10.6 | 4.7, 4.7 | met |
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 6.8 | 20.4 | 0 | met |
-| startup_shifter_crossing | startup.fundamental_ns at ss_cold with VDDH 3.6 V | 20 ns max | | 15.0 | | met |
+| startup_shifter_crossing | startup.fundamental_ns at ss_cold with VDDH 3.6 V | 20 ns max | | 14.4 | | met |
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 16,579 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 94.4 and 216.9 MHz at tt, 73.2 and 165.5 MHz at ss_cold and 99.3 and 249.5 MHz at ff_hot. Conversion gain from `tune`: 20.5, 15.1 and 25.1 codes/V at tt, ss_cold and ff_hot (20.6, 15.2 and 25.2 from `codes`), below the design target of 22 codes/V at tt and ss_cold (design notes, Open items). One sign-off run of both configurations cost 175.0 time20 runs of CPU in this run (time20 160 s) and 141.5 in the CI run of 50fa8f5 (same circuits and benches, time20 194 s), against a budget of 167 (pending: cpu_budget).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 18,361 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 101.2 and 220.2 MHz at tt, 78.5 and 167.6 MHz at ss_cold and 107.8 and 254.2 MHz at ff_hot. Conversion gain from `tune`: 19.9, 14.6 and 24.5 codes/V at tt, ss_cold and ff_hot (20.0, 14.6 and 24.6 from `codes`), below the design target of 22 codes/V at tt and ss_cold (pending: conversion_gain). One sign-off run of both configurations cost 18,808 CPU s, 135.1 time20 runs at the 139 s that time20 took in the same run, against a budget of 167 (design notes, CPU account). The block benches at the crossings and the whole-macro overload staircases ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 
@@ -62,7 +62,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make convert` | Netlists the leaf cells, draws and extracts the ring, and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power. It takes about 30 minutes on one core (1,707 CPU s of ngspice for `convert` at tt in the CI run of 15b3fea, with 8 runs sharing 8 cores) |
+| `make convert` | Netlists the leaf cells, draws and extracts the ring, and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power. It takes about 20 minutes on one core (1,063 s of ngspice analysis for `convert` at tt in the CI run of 2e87d37, with 8 runs sharing 8 cores) |
 | `make test` | Builds the same, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the pending list, then runs `benches/outside/time20.sp` once and prints the CPU account in time20 runs |
 
 ## Ports
