@@ -158,8 +158,8 @@ Findings
        KLU, every macro bench and the drawn ring's bench at 17.5 ps, each chosen by
        recorded accuracy checks.
      - The CPU account that ``make test`` prints at the end of every CI log, in time20
-       runs on the same machine: 135.1 runs in the CI run of 2e87d37 and 129.0 in that of
-       7d340f3 (design notes, CPU account).
+       runs on the same machine: 135.1, 129.0 and 129.5 runs in the CI runs of 2e87d37,
+       7d340f3 and da967ac (design notes, CPU account).
    * - R14
      - The ring's slope in MHz per uA falls from tt to ss_cold, so the gain spreads
        2.9 times over the operating range (13.3 codes/V at slow and hot), and

@@ -47,7 +47,7 @@ Rows of the project's own configuration:
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 6.8 | 20.4 | 0 | met |
 | startup_shifter_crossing | startup.fundamental_ns at ss_cold with VDDH 3.6 V | 20 ns max | | 14.4 | | met |
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 18,361 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 101.2 and 220.2 MHz at tt, 78.5 and 167.6 MHz at ss_cold and 107.8 and 254.2 MHz at ff_hot. Conversion gain from `tune`: 19.9, 14.6 and 24.5 codes/V at tt, ss_cold and ff_hot (20.0, 14.6 and 24.6 from `codes`), below the design target of 22 codes/V at tt and ss_cold (pending: conversion_gain). One sign-off run of both configurations cost 18,808 CPU s, 135.1 time20 runs at the 139 s that time20 took in the same run, and 129.0 runs in the CI run of 7d340f3 (same circuits and benches), against a budget of 167 (design notes, CPU account). The block benches at the crossings and the whole-macro overload staircases ran outside CI (design notes, Crossing runs).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 18,361 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 101.2 and 220.2 MHz at tt, 78.5 and 167.6 MHz at ss_cold and 107.8 and 254.2 MHz at ff_hot. Conversion gain from `tune`: 19.9, 14.6 and 24.5 codes/V at tt, ss_cold and ff_hot (20.0, 14.6 and 24.6 from `codes`), below the design target of 22 codes/V at tt and ss_cold (pending: conversion_gain). One sign-off run of both configurations cost 18,808 CPU s, 135.1 time20 runs at the 139 s that time20 took in the same run, and 129.0 and 129.5 runs in the CI runs of 7d340f3 and da967ac (same circuits and benches), against a budget of 167 (design notes, CPU account). The block benches at the crossings and the whole-macro overload staircases ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 
