@@ -1,6 +1,5 @@
-* TRANSCONDUCTOR, LEVEL SHIFTER AND RINGS, WIRED AS IN THE MACRO
-xshift vdd vddh 0 en en_h en_hb lvlshift
-xgm vddh 0 inp inn ibias en_h en_hb ia ib ka kb gm
+* TRANSCONDUCTOR AND RINGS, WIRED AS IN THE MACRO
+xgm vddh 0 inp inn ibias ia ib ka kb gm
 xringa vdd 0 ia ka en
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14 pa15
 + na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 na13 na14 na15 ring
@@ -11,8 +10,6 @@ xwire_ia ia 0 cparasitic c=20f
 xwire_ib ib 0 cparasitic c=20f
 xwire_ka ka 0 cparasitic c=10f
 xwire_kb kb 0 cparasitic c=10f
-xwire_enh en_h 0 cparasitic c=10f
-xwire_enhb en_hb 0 cparasitic c=10f
 
 * SAMPLER CLOCK THROUGH KIT BUFFERS
 * One buffer for each group of 8 samplers, as the clock tree's leaves.

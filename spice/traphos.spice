@@ -2,9 +2,8 @@
 + QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QA8 QA9 QA10 QA11 QA12 QA13 QA14 QA15
 + QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15
 
-* ENABLE AND TRANSCONDUCTOR
-xshift VDD VDDH VSS EN EN_H EN_HB lvlshift
-xgm VDDH VSS INP INN IBIAS EN_H EN_HB IA IB KA KB gm
+* TRANSCONDUCTOR
+xgm VDDH VSS INP INN IBIAS IA IB KA KB gm
 
 * RINGS
 xringa VDD VSS IA KA EN
@@ -56,8 +55,6 @@ xwire_ia IA VSS cparasitic c=20f
 xwire_ib IB VSS cparasitic c=20f
 xwire_ka KA VSS cparasitic c=10f
 xwire_kb KB VSS cparasitic c=10f
-xwire_enh EN_H VSS cparasitic c=10f
-xwire_enhb EN_HB VSS cparasitic c=10f
 * Ring-to-sampler routing, one estimate for every phase
 xwire_pa0 PA0 VSS cparasitic c=2f
 xwire_pa1 PA1 VSS cparasitic c=2f
@@ -123,4 +120,37 @@ xwire_nb12 NB12 VSS cparasitic c=2f
 xwire_nb13 NB13 VSS cparasitic c=2f
 xwire_nb14 NB14 VSS cparasitic c=2f
 xwire_nb15 NB15 VSS cparasitic c=2f
+* Sampler outputs to the encoder beside the macro, one route estimate for every pin
+xwire_qa0 QA0 VSS cparasitic c=30f
+xwire_qa1 QA1 VSS cparasitic c=30f
+xwire_qa2 QA2 VSS cparasitic c=30f
+xwire_qa3 QA3 VSS cparasitic c=30f
+xwire_qa4 QA4 VSS cparasitic c=30f
+xwire_qa5 QA5 VSS cparasitic c=30f
+xwire_qa6 QA6 VSS cparasitic c=30f
+xwire_qa7 QA7 VSS cparasitic c=30f
+xwire_qa8 QA8 VSS cparasitic c=30f
+xwire_qa9 QA9 VSS cparasitic c=30f
+xwire_qa10 QA10 VSS cparasitic c=30f
+xwire_qa11 QA11 VSS cparasitic c=30f
+xwire_qa12 QA12 VSS cparasitic c=30f
+xwire_qa13 QA13 VSS cparasitic c=30f
+xwire_qa14 QA14 VSS cparasitic c=30f
+xwire_qa15 QA15 VSS cparasitic c=30f
+xwire_qb0 QB0 VSS cparasitic c=30f
+xwire_qb1 QB1 VSS cparasitic c=30f
+xwire_qb2 QB2 VSS cparasitic c=30f
+xwire_qb3 QB3 VSS cparasitic c=30f
+xwire_qb4 QB4 VSS cparasitic c=30f
+xwire_qb5 QB5 VSS cparasitic c=30f
+xwire_qb6 QB6 VSS cparasitic c=30f
+xwire_qb7 QB7 VSS cparasitic c=30f
+xwire_qb8 QB8 VSS cparasitic c=30f
+xwire_qb9 QB9 VSS cparasitic c=30f
+xwire_qb10 QB10 VSS cparasitic c=30f
+xwire_qb11 QB11 VSS cparasitic c=30f
+xwire_qb12 QB12 VSS cparasitic c=30f
+xwire_qb13 QB13 VSS cparasitic c=30f
+xwire_qb14 QB14 VSS cparasitic c=30f
+xwire_qb15 QB15 VSS cparasitic c=30f
 .ends traphos

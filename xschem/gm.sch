@@ -9,8 +9,6 @@ C {iopin.sym} -400 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=INP}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=INN}
 C {ipin.sym} -400 160 0 0 {name=p4 lab=IBIAS}
-C {ipin.sym} -400 200 0 0 {name=p5 lab=EN_H}
-C {ipin.sym} -400 240 0 0 {name=p6 lab=EN_HB}
 C {opin.sym} -400 280 0 0 {name=p7 lab=IA}
 C {opin.sym} -400 320 0 0 {name=p8 lab=IB}
 C {opin.sym} -400 360 0 0 {name=p9 lab=KA}

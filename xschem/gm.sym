@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 220 100 220 {}
-L 4 -100 -20 -100 220 {}
-L 4 100 -20 100 220 {}
+L 4 -100 180 100 180 {}
+L 4 -100 -20 -100 180 {}
+L 4 100 -20 100 180 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDDH dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDDH} -95 -6 0 0 0.2 0.2 {}
@@ -26,12 +26,6 @@ T {INN} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=IBIAS dir=in}
 L 4 -120 80 -100 80 {}
 T {IBIAS} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=EN_H dir=in}
-L 4 -120 100 -100 100 {}
-T {EN_H} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=EN_HB dir=in}
-L 4 -120 120 -100 120 {}
-T {EN_HB} -95 114 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=IA dir=out}
 L 4 100 0 120 0 {}
 T {IA} 95 -6 0 1 0.2 0.2 {}
@@ -44,5 +38,5 @@ T {KA} 95 34 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=KB dir=out}
 L 4 100 60 120 60 {}
 T {KB} 95 54 0 1 0.2 0.2 {}
-T {@symname} -60 225 0 0 0.3 0.3 {}
+T {@symname} -60 185 0 0 0.3 0.3 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-* gm: DC transfer, keep-alive currents, supply current and enable time
+* gm: DC transfer, keep-alive currents and supply current
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -9,8 +9,8 @@ Ibias vbias_supply ibias 10u
 Rbias vbias_supply ibias 10Meg
 
 * INPUT, 1.0 V COMMON MODE FROM 200 OHM PER SIDE
-* EN rises at 10 ns with +0.4 V applied. From 60 ns the nine in-range levels come
-* first and the overload levels last, so that the big steps do not disturb them.
+* +0.4 V is applied until 60 ns. From then the nine in-range levels come first and the
+* overload levels last, so that the big steps do not disturb them.
 Vinp inp_src 0 pwl(0 1.2 60n 1.2 61n 0.8 90n 0.8 91n 0.85 120n 0.85 121n 0.9 150n 0.9 151n 0.95
 + 180n 0.95 181n 1 210n 1 211n 1.05 240n 1.05 241n 1.1 270n 1.1 271n 1.15
 + 300n 1.15 301n 1.2 330n 1.2 331n 1.4 360n 1.4 361n 2 390n 2 391n 0.6 420n 0.6
@@ -22,12 +22,7 @@ Vinn inn_src 0 pwl(0 0.8 60n 0.8 61n 1.2 90n 1.2 91n 1.15 120n 1.15 121n 1.1 150
 Rinp inp_src inp 200
 Rinn inn_src inn 200
 
-* ENABLE
-Ven en_src 0 pulse(0 {vdd} 10n 80p 80p 1u 2u)
-Xbuf en en_src vdd 0 sg13g2_buf_1
-Xshift vdd vddh 0 en en_h en_hb lvlshift
-
-Xdut vddh_gm 0 inp inn ibias en_h en_hb ia ib ka kb gm
+Xdut vddh_gm 0 inp inn ibias ia ib ka kb gm
 
 * RING INPUT STAND-INS
 Via ia ia_load 0
@@ -41,7 +36,7 @@ Xlkb kb_load kb_load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.
 
 .control
 set num_threads=1
-save v(vdd) v(vddh) v(en) i(via) i(vib) i(vka) i(vkb) i(vddh_gm)
+save v(vdd) v(vddh) i(via) i(vib) i(vka) i(vkb) i(vddh_gm)
 tran 20p 450n 0 0.2n
 
 * LEVELS IN TIME ORDER, AVERAGED OVER THE LAST 2 NS OF EACH
@@ -120,17 +115,9 @@ let kb_ua = mean(i(vkb) * window) / mean(window) * 1e6
 let idd_vddh_ua = mean(i(vddh_gm) * window) / mean(window) * 1e6
 let gm_power_uw = idd_vddh_ua * v(vddh)[0]
 
-* ENABLE
-* The tails feed IA and IB while EN is low, so IA before EN must already match its settled value.
-let window = (time ge 8n) & (time le 10n)
-let ia_disabled = mean(i(via) * window) / mean(window)
-let window = (time ge 56n) & (time le 58n)
-let ia_final = mean(i(via) * window) / mean(window)
-let gm_enable_step_pct = 100 * abs(ia_final - ia_disabled) / ia_final
-
 print ia_m04_ua ia_0_ua ia_p04_ua ib_m04_ua ib_0_ua ib_p04_ua sum_0_ua
 print ia_m08_ua ia_p08_ua ib_m08_ua ib_p08_ua ia_m2_ua ia_p2_ua ib_m2_ua ib_p2_ua
 print gm_us gm_fit_us gm_linearity_pct diff_min_rise_ua
-print ka_ua kb_ua idd_vddh_ua gm_power_uw gm_enable_step_pct
+print ka_ua kb_ua idd_vddh_ua gm_power_uw
 .endc
 .end

@@ -1,33 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 120 100 120 {}
-L 4 -100 -20 -100 120 {}
-L 4 100 -20 100 120 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
-L 4 -120 0 -100 0 {}
-T {VDD} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=VDDH dir=inout}
-L 4 -120 20 -100 20 {}
-T {VDDH} -95 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=VSS dir=inout}
-L 4 -120 40 -100 40 {}
-T {VSS} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=EN dir=in}
-L 4 -120 60 -100 60 {}
-T {EN} -95 54 0 0 0.2 0.2 {}
-B 5 117.5 -2.5 122.5 2.5 {name=EN_H dir=out}
-L 4 100 0 120 0 {}
-T {EN_H} 95 -6 0 1 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=EN_HB dir=out}
-L 4 100 20 120 20 {}
-T {EN_HB} 95 14 0 1 0.2 0.2 {}
-T {@symname} -60 125 0 0 0.3 0.3 {}
-T {@name} -100 -40 0 0 0.2 0.2 {}
