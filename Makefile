@@ -63,9 +63,11 @@ signoff: deps netlists layout extract
 
 # CPU ACCOUNT
 # time20 runs once on the same machine, so the account reads in machine-free units.
+# Its deck simulates the frozen first cut (scripts/freeze_yardstick.py), so the unit
+# does not grow with the design.
 cpu:
 	@mkdir -p build/cpu
-	/usr/bin/time -f "%U %S" -o build/cpu/time20.txt signoff sim benches/outside/outside.toml time20 --corner tt --out build/time20
+	/usr/bin/time -f "%U %S" -o build/cpu/time20.txt signoff sim benches/outside/yardstick.toml time20 --corner tt --out build/time20
 	python3 scripts/cpu_account.py build/cpu/time20.txt \
 	  $(foreach config,$(CONFIGS),build/cpu/$(basename $(notdir $(config))).txt:build/signoff/$(basename $(notdir $(config))))
 

@@ -1,7 +1,10 @@
-* Traphos timing, 20 ns of the whole macro converting
-.include ../../spice/ring.spice
-.include ../../spice/traphos.spice
-.include ../fixture.spice
+* Traphos CPU yardstick, 20 ns of the first cut's macro converting
+.include yardstick/first_cut.spice
+
+* FIRST CUT SOLVER SETTINGS
+* These repeat the first cut's options and name Sparse, its default solver, so that a
+* later default or configuration cannot move the yardstick.
+.options method=gear reltol=1e-4 pivtol=1e-20 sparse
 
 * INPUT, 200 OHM PER SIDE
 * The sine crosses zero going up at the first sample, 25 ns, so every corner

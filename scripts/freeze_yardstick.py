@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+import io
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tarfile
+import tempfile
+
+COMMIT = "94a68e1"
+CELLS = ["gm", "lvlshift", "vco_bias", "vco_stage", "sampler", "clkbuf"]
+LEVELS = ["spice/ring.spice", "spice/traphos.spice"]
+FIXTURE = "benches/fixture.spice"
+PREFIX = "first_cut_"
+RENAMED = set(CELLS) | {"ring", "traphos"}
+OUTPUT = "benches/outside/yardstick/first_cut.spice"
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+XSCHEMRC = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/xschem/xschemrc"
+
+
+def git(*args):
+    return subprocess.run(["git", "-C", str(ROOT), *args], check=True,
+                          capture_output=True).stdout
+
+
+def export(folder):
+    """Unpack the first cut's leaf cells, levels and fixture into folder."""
+    paths = [f"xschem/{cell}.{ext}" for cell in CELLS for ext in ("sch", "sym")]
+    archive = git("archive", "--format=tar", COMMIT, "--", *paths, *LEVELS, FIXTURE)
+    with tarfile.open(fileobj=io.BytesIO(archive)) as tar:
+        tar.extractall(folder, filter="data")
+
+
+def netlist(folder):
+    """Netlist every leaf cell with the flags and rc file of the Makefile."""
+    output = folder / "netlists"
+    output.mkdir()
+    pathlib.Path(os.environ.get("HOME", "/tmp"), ".xschem").mkdir(exist_ok=True)
+    environment = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    for cell in CELLS:
+        result = subprocess.run(
+            ["xschem", "-n", "-s", "-q", "-x", "--rcfile", XSCHEMRC,
+             "--tcl", "set top_is_subckt 1; set undo_type memory",
+             "-o", str(output), f"{cell}.sch"],
+            cwd=folder / "xschem", env=environment, capture_output=True, text=True)
+        spice = output / f"{cell}.spice"
+        if result.returncode or not spice.is_file() or not spice.stat().st_size:
+            sys.stderr.write(result.stdout + result.stderr)
+            raise SystemExit(f"freeze_yardstick: xschem failed on {cell}.sch")
+    return output
+
+
+def logical_lines(text):
+    """Physical lines grouped with their '+' continuations."""
+    groups = []
+    for line in text.splitlines():
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def rename(text, source):
+    """Prefix the project's subcircuit names on .subckt, .ends and instance lines."""
+    lines = []
+    for group in logical_lines(text):
+        first = group[0].split()
+        keyword = first[0].lower() if first else ""
+        if group[0].startswith("** sch_path:"):
+            group = [f"** sch_path: {source}"]
+        elif keyword in (".subckt", ".ends") and len(first) > 1 and first[1] in RENAMED:
+            group[0] = re.sub(r"^(\S+\s+)", r"\g<1>" + PREFIX, group[0], count=1)
+        elif keyword.startswith("x"):
+            group = rename_instance(group)
+        lines.extend(group)
+    return "\n".join(lines) + "\n"
+
+
+def rename_instance(group):
+    # The subcircuit is the last word ahead of the first parameter, and may sit on any
+    # continuation line.
+    words = []
+    for row, line in enumerate(group):
+        for column, word in enumerate(line.split()):
+            if word != "+":
+                words.append((row, column, word))
+    for index, (_, _, word) in enumerate(words):
+        if "=" in word:
+            words = words[:index]
+            break
+    row, column, word = words[-1]
+    if word not in RENAMED:
+        return group
+    fields = group[row].split(" ")
+    position = [i for i, field in enumerate(fields) if field][column]
+    fields[position] = PREFIX + word
+    return group[:row] + [" ".join(fields)] + group[row + 1:]
+
+
+def strip_end(text):
+    return "\n".join(line for line in text.splitlines()
+                     if line.strip().lower() != ".end") + "\n"
+
+
+def check(text):
+    """Every subcircuit defined here is prefixed, and every project one used is defined."""
+    defined = set()
+    for group in logical_lines(text):
+        words = group[0].split()
+        if words and words[0].lower() == ".subckt":
+            defined.add(words[1])
+    bare = sorted(name for name in defined if not name.startswith(PREFIX))
+    missing = sorted(PREFIX + name for name in RENAMED if PREFIX + name not in defined)
+    if bare or missing:
+        raise SystemExit(f"freeze_yardstick: unprefixed {bare}, undefined {missing}")
+
+
+def main():
+    commit = git("rev-parse", f"{COMMIT}^{{commit}}").decode().strip()
+    version = subprocess.run(["xschem", "--version"], capture_output=True,
+                             text=True).stdout.splitlines()[0].strip()
+
+    with tempfile.TemporaryDirectory(prefix="freeze_yardstick_") as scratch:
+        folder = pathlib.Path(scratch)
+        export(folder)
+        netlists = netlist(folder)
+
+        parts = [
+            f"* Generated by scripts/freeze_yardstick.py from commit {commit}.",
+            "* Do not edit. Run the script again to rebuild it.",
+            f"* Leaf cells netlisted by {version} with the kit's xschemrc, and every",
+            f"* project subcircuit renamed with the prefix {PREFIX}.",
+            "",
+            "* LEAF CELLS",
+        ]
+        for cell in CELLS:
+            text = (netlists / f"{cell}.spice").read_text()
+            parts.append(strip_end(rename(text, f"xschem/{cell}.sch")))
+        for path, label in ((LEVELS[0], "RING"), (LEVELS[1], "MACRO"), (FIXTURE, "FIXTURE")):
+            parts.append(f"* {label} ({path})")
+            parts.append(strip_end(rename((folder / path).read_text(), path)))
+
+    text = "\n".join(parts)
+    check(text)
+    target = ROOT / OUTPUT
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()
