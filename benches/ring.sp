@@ -1,7 +1,7 @@
 * Traphos drawn ring, frequency at the ends of the control current range
 .include sampler_input.spice
 
-.param ictl=31u ika=6.24u
+.param ictl=18.5u ika=6.24u
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -73,8 +73,8 @@ set num_threads=1
 save v(vdd) v(p0) v(n0) v(p8) v(n8)
 echo "note: maximum step $&step s"
 
-* Lowest and highest control current over full scale.
-foreach current 31e-6 73e-6
+* Lowest and highest control current over full scale at the three corners (gm_dc).
+foreach current 18.5e-6 85.5e-6
   alterparam ictl = $current
   reset
   * 30 ns from 15 ns holds two periods or more down to 67 MHz.

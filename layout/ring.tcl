@@ -27,10 +27,10 @@ set sizes {
     MCQ  nmos 4    1    2
     MKA  nmos 3    2    6
     MKM  nmos 6    2    12
-    MKB  nmos 9    2    18
+    MKB  nmos 3    2    6
     MKC  nmos 3    2    6
     MPK  pmos 1    0.5  1
-    MPC  pmos 6    0.5  6
+    MPC  pmos 7    0.5  7
     MPX  pmos 2    0.2  2
     MPS  pmos 9    0.2  9
     MPD  pmos 6    0.26 6

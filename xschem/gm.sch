@@ -86,17 +86,17 @@ C {lab_pin.sym} 980 200 0 1 {name=lMSB_1 lab=VSS}
 C {lab_pin.sym} 1020 170 0 0 {name=lMSB_2 lab=TB}
 C {lab_pin.sym} 1020 200 0 0 {name=lMSB_3 lab=TB}
 T {Series switch, same as MSA} 1070 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M1 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=16p ad=16p ps=80.8u pd=80.8u}
+as=64p ad=64p ps=320.8u pd=320.8u}
 C {lab_pin.sym} 1520 30 0 0 {name=lM1_0 lab=IB}
 C {lab_pin.sym} 1480 0 0 1 {name=lM1_1 lab=INP}
 C {lab_pin.sym} 1520 -30 0 0 {name=lM1_2 lab=SA}
 C {lab_pin.sym} 1520 0 0 0 {name=lM1_3 lab=SA}
-T {INP side of the pair, well tied to its source\nto remove body effect. 40u/1u keeps 2/gm near\n6 kohm beside 14 kohm of rppd, and |Vgs| low for headroom.} 1570 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+T {INP side of the pair, well tied to its source\nto remove body effect. 16 x 10u/1u near weak inversion\nkeeps 2/gm small beside 8.5 kohm of rppd, so the\nside current can swing by two thirds and stay linear.} 1570 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=M2 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=16p ad=16p ps=80.8u pd=80.8u}
+as=64p ad=64p ps=320.8u pd=320.8u}
 C {lab_pin.sym} 1520 230 0 0 {name=lM2_0 lab=IA}
 C {lab_pin.sym} 1480 200 0 1 {name=lM2_1 lab=INN}
 C {lab_pin.sym} 1520 170 0 0 {name=lM2_2 lab=SB}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1520 200 0 0 {name=lM2_3 lab=SB}
 T {INN side of the pair, same as M1} 1570 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 450 0 0 {name=R1
 w=1e-6
-l=52e-6
+l=32e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -112,7 +112,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1500 420 0 0 {name=lR1_0 lab=SA}
 C {lab_pin.sym} 1500 480 0 0 {name=lR1_1 lab=SB}
-T {Degeneration, 52 squares of rppd (about 14 kohm).\nWith 2/gm it gives +-20 uA per side at +-0.4 V.} 1570 420 0 0 0.2 0.2 {}
+T {Degeneration, 32 squares of rppd (about 8.5 kohm).\nWith 2/gm it gives +-33 uA per side at +-0.4 V, for\nthe conversion gain at ss. At +-0.8 V one side is off.} 1570 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=lC1_0 lab=VBP}
 C {lab_pin.sym} 2000 30 0 0 {name=lC1_1 lab=VSS}

@@ -21,8 +21,8 @@ C {lab_pin.sym} 240 0 0 0 {name=lMCTLG lab=CTL}
 C {lab_pin.sym} 280 0 0 1 {name=lMCTLB lab=VSS}
 C {lab_pin.sym} 280 -30 0 1 {name=lMCTLD lab=CTL}
 C {lab_pin.sym} 280 30 0 1 {name=lMCTLS lab=VSS}
-T {CTL diode, 4 x 2u/1u. The bleed takes its 18.6 uA first,
-so this carries 12 to 54 uA over full scale} 200 45 0 0 0.2 0.2 {}
+T {CTL diode, 4 x 2u/1u. The bleed takes its 6.2 uA first,
+so this carries 13 to 79 uA over full scale at tt} 200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MCM l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.12p ad=6.12p ps=36.68u pd=36.68u}
@@ -56,15 +56,15 @@ C {lab_pin.sym} 1320 -30 0 1 {name=lMKMD lab=VBP}
 C {lab_pin.sym} 1320 30 0 1 {name=lMKMS lab=VSS}
 T {Keep-alive of 2 Ika into VBP, 12.4 uA: the starved ring
 runs at 30 to 41 MHz on it (Ika/3 stopped it)} 1240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MKB l=2u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MKB l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.06p ad=3.06p ps=18.68u pd=18.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 1540 0 0 0 {name=lMKBG lab=KA}
 C {lab_pin.sym} 1580 0 0 1 {name=lMKBB lab=VSS}
 C {lab_pin.sym} 1580 -30 0 1 {name=lMKBD lab=CTL}
 C {lab_pin.sym} 1580 30 0 1 {name=lMKBS lab=VSS}
-T {Bleed of 3 Ika. CTL stays at ground up to 18.6 uA, so at +-0.8 V the starved
-ring runs on the keep-alive alone; at ff it does not hold the 17 uA of the wcs crossing} 1500 45 0 0 0.2 0.2 {}
+T {Bleed of Ika. CTL stays at ground up to 6.2 uA. The transconductor's starved
+side carries under 2 uA at +-0.8 V at every corner, so that ring runs on the keep-alive alone} 1500 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MKC l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -81,15 +81,15 @@ C {lab_pin.sym} 2100 0 0 1 {name=lMPKB lab=VDD}
 C {lab_pin.sym} 2100 30 0 1 {name=lMPKD lab=VKP}
 C {lab_pin.sym} 2100 -30 0 1 {name=lMPKS lab=VDD}
 T {Clamp reference diode} 2020 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPC l=0.5u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPC l=0.5u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=2.38p ad=2.38p ps=14.68u pd=14.68u}
 C {lab_pin.sym} 240 260 0 0 {name=lMPCG lab=VKP}
 C {lab_pin.sym} 280 260 0 1 {name=lMPCB lab=VDD}
 C {lab_pin.sym} 280 290 0 1 {name=lMPCD lab=CLP}
 C {lab_pin.sym} 280 230 0 1 {name=lMPCS lab=VDD}
-T {6 Ika against half the diode current, so the clamp starts
-near 93 uA of CTL current, 27% above full scale for mismatch} 200 305 0 0 0.2 0.2 {}
+T {7 Ika against half the diode current, so the clamp starts
+near 87 uA of diode current, above the 84 uA of full scale at fast and cold} 200 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
