@@ -8,34 +8,34 @@ set sizes {
     MSPP pmos 12   0.26 12
     MWPP pmos 6    0.13 4
     MWPN nmos 3    0.13 2
-    MSPN nmos 4    0.26 4
+    MSPN nmos 3    0.26 3
     MSNP pmos 12   0.26 12
     MWNP pmos 6    0.13 4
     MWNN nmos 3    0.13 2
-    MSNN nmos 4    0.26 4
+    MSNN nmos 3    0.26 3
     MLSP pmos 0.5  0.26 1
     MLPP pmos 0.3  0.13 1
     MLPN nmos 0.15 0.13 1
-    MLSN nmos 0.5  0.26 1
+    MLSN nmos 0.38 0.26 1
     MLNP pmos 0.3  0.13 1
     MLNN nmos 0.15 0.13 1
     MRP  pmos 2    0.13 2
     MRN  nmos 1    0.13 1
 
     MCTL nmos 8    1    4
-    MCM  nmos 18   1    9
+    MCM  nmos 12   1    6
     MCQ  nmos 4    1    2
     MKA  nmos 3    2    6
-    MKM  nmos 6    2    12
+    MKM  nmos 4    2    8
     MKB  nmos 3    2    6
     MKC  nmos 3    2    6
     MPK  pmos 1    0.5  1
     MPC  pmos 7    0.5  7
-    MPX  pmos 2    0.2  2
+    MPX  pmos 3    0.2  3
     MPS  pmos 9    0.2  9
-    MPD  pmos 6    0.26 6
-    MPM  pmos 6    0.26 6
-    MND  nmos 2    0.26 2
+    MPD  pmos 4    0.26 4
+    MPM  pmos 4    0.26 4
+    MND  nmos 1    0.26 1
     MI1P pmos 1    0.13 1
     MI1N nmos 0.5  0.13 1
     MI2P pmos 2    0.13 1

@@ -23,14 +23,15 @@ C {lab_pin.sym} 280 -30 0 1 {name=lMCTLD lab=CTL}
 C {lab_pin.sym} 280 30 0 1 {name=lMCTLS lab=VSS}
 T {CTL diode, 4 x 2u/1u. The bleed takes its 6.2 uA first,
 so this carries 13 to 79 uA over full scale at tt} 200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MCM l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MCM l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=36.68u pd=36.68u}
+as=4.08p ad=4.08p ps=24.68u pd=24.68u}
 C {lab_pin.sym} 500 0 0 0 {name=lMCMG lab=CTL}
 C {lab_pin.sym} 540 0 0 1 {name=lMCMB lab=VSS}
 C {lab_pin.sym} 540 -30 0 1 {name=lMCMD lab=VBP}
 C {lab_pin.sym} 540 30 0 1 {name=lMCMS lab=VSS}
-T {2.25 times the diode current into VBP} 460 45 0 0 0.2 0.2 {}
+T {1.5 times the diode current into VBP. The stages copy VBP
+three times, so the bias branches carry a third of the ring current} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MCQ l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -47,15 +48,15 @@ C {lab_pin.sym} 1060 0 0 1 {name=lMKAB lab=VSS}
 C {lab_pin.sym} 1060 -30 0 1 {name=lMKAD lab=KA}
 C {lab_pin.sym} 1060 30 0 1 {name=lMKAS lab=VSS}
 T {KA diode, 6 x 0.5u/2u at 6.2 uA} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MKM l=2u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MKM l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1280 0 0 0 {name=lMKMG lab=KA}
 C {lab_pin.sym} 1320 0 0 1 {name=lMKMB lab=VSS}
 C {lab_pin.sym} 1320 -30 0 1 {name=lMKMD lab=VBP}
 C {lab_pin.sym} 1320 30 0 1 {name=lMKMS lab=VSS}
-T {Keep-alive of 2 Ika into VBP, 12.4 uA: the starved ring
-runs at 30 to 41 MHz on it (Ika/3 stopped it)} 1240 45 0 0 0.2 0.2 {}
+T {Keep-alive of 1.33 Ika into VBP, 8.3 uA, the same stage current
+as the 2 Ika of a twofold stage copy (Ika/3 stopped the ring)} 1240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MKB l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -90,9 +91,9 @@ C {lab_pin.sym} 280 290 0 1 {name=lMPCD lab=CLP}
 C {lab_pin.sym} 280 230 0 1 {name=lMPCS lab=VDD}
 T {7 Ika against half the diode current, so the clamp starts
 near 87 uA of diode current, above the 84 uA of full scale at fast and cold} 200 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 500 260 0 0 {name=lMPXG lab=CLP}
 C {lab_pin.sym} 540 260 0 1 {name=lMPXB lab=VDD}
 C {lab_pin.sym} 540 290 0 1 {name=lMPXD lab=CLP}
@@ -105,32 +106,32 @@ C {lab_pin.sym} 760 260 0 0 {name=lMPSG lab=CLP}
 C {lab_pin.sym} 800 260 0 1 {name=lMPSB lab=VDD}
 C {lab_pin.sym} 800 290 0 1 {name=lMPSD lab=VBP}
 C {lab_pin.sym} 800 230 0 1 {name=lMPSS lab=VDD}
-T {4.5 times the half excess back into VBP
-cancels the 2.25x copy above the clamp} 720 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.26u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+T {3 times the half excess back into VBP
+cancels the 1.5x copy above the clamp} 720 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.26u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1020 260 0 0 {name=lMPDG lab=VBP}
 C {lab_pin.sym} 1060 260 0 1 {name=lMPDB lab=VDD}
 C {lab_pin.sym} 1060 290 0 1 {name=lMPDD lab=VBP}
 C {lab_pin.sym} 1060 230 0 1 {name=lMPDS lab=VDD}
-T {VBP diode, 6 x 1u/0.26u. Each stage PMOS starve is twice this} 980 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPM l=0.26u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+T {VBP diode, 4 x 1u/0.26u. Each stage PMOS starve is three times this} 980 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPM l=0.26u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1280 260 0 0 {name=lMPMG lab=VBP}
 C {lab_pin.sym} 1320 260 0 1 {name=lMPMB lab=VDD}
 C {lab_pin.sym} 1320 290 0 1 {name=lMPMD lab=VBN}
 C {lab_pin.sym} 1320 230 0 1 {name=lMPMS lab=VDD}
 T {Copy of the VBP current into VBN} 1240 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MND l=0.26u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MND l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1540 260 0 0 {name=lMNDG lab=VBN}
 C {lab_pin.sym} 1580 260 0 1 {name=lMNDB lab=VSS}
 C {lab_pin.sym} 1580 230 0 1 {name=lMNDD lab=VBN}
 C {lab_pin.sym} 1580 290 0 1 {name=lMNDS lab=VSS}
-T {VBN diode, 2 x 1u/0.26u. Each stage NMOS starve is twice this} 1500 305 0 0 0.2 0.2 {}
+T {VBN diode, 1u/0.26u. Each stage NMOS starve is three times this} 1500 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 260 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 240 0 0 0 {name=lMSPPG lab=VBP}
 C {lab_pin.sym} 280 0 0 1 {name=lMSPPB lab=VDD}
 C {lab_pin.sym} 280 30 0 1 {name=lMSPPD lab=VPP}
 C {lab_pin.sym} 280 -30 0 1 {name=lMSPPS lab=VDD}
-T {PMOS starve, 12 x 1u/0.26u, twice MPD. L = 0.26u stays
+T {PMOS starve, 12 x 1u/0.26u, three times MPD. L = 0.26u stays
 saturated and keeps the VBP rail fast enough for the band} 200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MWPP l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -31,8 +31,9 @@ C {lab_pin.sym} 500 0 0 0 {name=lMWPPG lab=INP}
 C {lab_pin.sym} 540 0 0 1 {name=lMWPPB lab=VDD}
 C {lab_pin.sym} 540 30 0 1 {name=lMWPPD lab=OUTP}
 C {lab_pin.sym} 540 -30 0 1 {name=lMWPPS lab=VPP}
-T {Switch, 4 x 1.5u. Well above the starve current at
-ss and 1.08 V, so the starve device sets the delay} 460 45 0 0 0.2 0.2 {}
+T {Switch, 4 x 1.5u. Narrower switches limit the top of the
+range and wider ones load the ring nodes: 3u, 4u, 9u and 12u
+all gave less gain at ss_cold} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MWPN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -41,14 +42,14 @@ C {lab_pin.sym} 800 0 0 1 {name=lMWPNB lab=VSS}
 C {lab_pin.sym} 800 -30 0 1 {name=lMWPND lab=OUTP}
 C {lab_pin.sym} 800 30 0 1 {name=lMWPNS lab=VNP}
 T {Switch} 720 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSPN l=0.26u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSPN l=0.26u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 1020 0 0 0 {name=lMSPNG lab=VBN}
 C {lab_pin.sym} 1060 0 0 1 {name=lMSPNB lab=VSS}
 C {lab_pin.sym} 1060 -30 0 1 {name=lMSPND lab=VNP}
 C {lab_pin.sym} 1060 30 0 1 {name=lMSPNS lab=VSS}
-T {NMOS starve, 4 x 1u/0.26u, twice MND} 980 45 0 0 0.2 0.2 {}
+T {NMOS starve, 3 x 1u/0.26u, three times MND} 980 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MSNP l=0.26u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=4.08p ps=24.68u pd=24.68u}
@@ -73,9 +74,9 @@ C {lab_pin.sym} 1840 0 0 1 {name=lMWNNB lab=VSS}
 C {lab_pin.sym} 1840 -30 0 1 {name=lMWNND lab=OUTN}
 C {lab_pin.sym} 1840 30 0 1 {name=lMWNNS lab=VNN}
 T {Switch} 1760 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MSNN l=0.26u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MSNN l=0.26u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 2060 0 0 0 {name=lMSNNG lab=VBN}
 C {lab_pin.sym} 2100 0 0 1 {name=lMSNNB lab=VSS}
 C {lab_pin.sym} 2100 -30 0 1 {name=lMSNND lab=VNN}
@@ -105,14 +106,15 @@ C {lab_pin.sym} 800 260 0 1 {name=lMLPNB lab=VSS}
 C {lab_pin.sym} 800 230 0 1 {name=lMLPND lab=OUTP}
 C {lab_pin.sym} 800 290 0 1 {name=lMLPNS lab=VNL}
 T {Weak latch} 720 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MLSN l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MLSN l=0.26u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.1292p ad=0.1292p ps=1.44u pd=1.44u}
 C {lab_pin.sym} 1020 260 0 0 {name=lMLSNG lab=VBN}
 C {lab_pin.sym} 1060 260 0 1 {name=lMLSNB lab=VSS}
 C {lab_pin.sym} 1060 230 0 1 {name=lMLSND lab=VNL}
 C {lab_pin.sym} 1060 290 0 1 {name=lMLSNS lab=VSS}
-T {Latch starve, an eighth of the main NMOS starve} 980 305 0 0 0.2 0.2 {}
+T {Latch starve, an eighth of the main NMOS starve. At a sixth the
+starved ring of overload at ff_hot crossed one edge twice} 980 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MLNP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
