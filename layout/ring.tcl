@@ -24,15 +24,15 @@ set sizes {
 
     MCTL nmos 8    1    4
     MCM  nmos 12   1    6
-    MCQ  nmos 4    1    2
+    MCQ  nmos 2    1    1
     MKA  nmos 3    2    6
     MKM  nmos 4    2    8
     MKB  nmos 3    2    6
     MKC  nmos 3    2    6
-    MPK  pmos 1    0.5  1
+    MPK  pmos 2    0.5  2
     MPC  pmos 7    0.5  7
-    MPX  pmos 3    0.2  3
-    MPS  pmos 9    0.2  9
+    MPX  pmos 2    0.2  2
+    MPS  pmos 12   0.2  12
     MPD  pmos 4    0.26 4
     MPM  pmos 4    0.26 4
     MND  nmos 1    0.26 1

@@ -187,3 +187,35 @@ def test_sample_instants_pair_each_fall_with_the_next_rise():
     assert np.allclose(reads, [4e-9, 6e-9, 8e-9], atol=2e-12)
     with pytest.raises(phases.DecodeError):
         phases.sample_instants(time, clock, 1.2, 2e-9, 5)
+
+
+def kicked(wave, time, at, vdd=1.2):
+    """The wave pulled back below mid-supply for 40 ps from its rising crossing at."""
+    dip = (time > at + 10e-12) & (time < at + 50e-12)
+    return np.where(dip, 0.4 * vdd, wave)
+
+
+def test_ring_frequency_counts_a_kicked_edge_once():
+    time = np.arange(0, 40e-9, 2e-12)
+    waves = synthetic_ring(37e6, time)
+    first = phases.crossings(time, waves[5], 0.6, +1)
+    edge = first[(first > 10e-9)][0]
+    waves[5] = kicked(waves[5], time, edge)
+    assert phases.crossings(time, waves[5], 0.6, +1).size == first.size + 1
+    measured = phases.ring_frequency(time, waves, 0.6, 5e-9, 40e-9)
+    assert measured == pytest.approx(37e6, rel=2e-3)
+
+
+def test_single_edges_keeps_rises_a_period_apart():
+    rises = np.array([1.0e-9, 1.04e-9, 3.3e-9, 3.31e-9, 5.6e-9])
+    assert phases.single_edges(rises).tolist() == [1.0e-9, 3.3e-9, 5.6e-9]
+    assert phases.single_edges(np.array([])).size == 0
+
+
+def test_ring_frequency_still_rejects_a_wobbling_stopped_ring():
+    time = np.arange(0, 20e-9, 2e-12)
+    waves = [np.full_like(time, 1.2 * (k % 2)) for k in range(32)]
+    # one node wobbles across mid-supply every 0.3 ns, the others stand still
+    waves[7] = 0.6 + 0.2 * np.sin(2 * np.pi * time / 0.3e-9)
+    with pytest.raises(phases.DecodeError):
+        phases.ring_frequency(time, waves, 0.6, 2e-9, 20e-9)

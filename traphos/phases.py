@@ -31,6 +31,21 @@ def crossings(time, wave, level, direction=+1):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+# A node cannot rise twice within one period of the fastest ring (2.2 ns at 450 MHz).
+# The clocked sampler inputs kick a slow edge of a starved ring back across mid-supply
+# for a few tens of ps, so a second rise that soon is the same edge.
+SAME_EDGE = 0.5e-9
+
+
+def single_edges(found):
+    """Rising crossings with every re-crossing of the same edge dropped."""
+    kept = []
+    for crossing in found:
+        if not kept or crossing - kept[-1] >= SAME_EDGE:
+            kept.append(crossing)
+    return np.array(kept, dtype=float)
+
+
 def rising_events(time, loop_waves, level, start, stop, nodes=False):
     """Sorted rising crossings of all loop nodes inside [start, stop].
 
@@ -40,7 +55,7 @@ def rising_events(time, loop_waves, level, start, stop, nodes=False):
         raise DecodeError(f"{len(loop_waves)} loop nodes, {CODES} expected")
     times, owners = [], []
     for index, wave in enumerate(loop_waves):
-        found = crossings(time, wave, level, +1)
+        found = single_edges(crossings(time, wave, level, +1))
         found = found[(found >= start) & (found <= stop)]
         times.append(found)
         owners.append(np.full(found.size, index))

@@ -32,14 +32,15 @@ C {lab_pin.sym} 540 -30 0 1 {name=lMCMD lab=VBP}
 C {lab_pin.sym} 540 30 0 1 {name=lMCMS lab=VSS}
 T {1.5 times the diode current into VBP. The stages copy VBP
 three times, so the bias branches carry a third of the ring current} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MCQ l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MCQ l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 760 0 0 0 {name=lMCQG lab=CTL}
 C {lab_pin.sym} 800 0 0 1 {name=lMCQB lab=VSS}
 C {lab_pin.sym} 800 -30 0 1 {name=lMCQD lab=CLP}
 C {lab_pin.sym} 800 30 0 1 {name=lMCQS lab=VSS}
-T {Half the diode current to the clamp} 720 45 0 0 0.2 0.2 {}
+T {A quarter of the diode current to the clamp, which draws
+it from VDD all the time} 720 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MKA l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -74,14 +75,14 @@ C {lab_pin.sym} 1840 0 0 1 {name=lMKCB lab=VSS}
 C {lab_pin.sym} 1840 -30 0 1 {name=lMKCD lab=VKP}
 C {lab_pin.sym} 1840 30 0 1 {name=lMKCS lab=VSS}
 T {Clamp reference, Ika} 1760 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MPK l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MPK l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2060 0 0 0 {name=lMPKG lab=VKP}
 C {lab_pin.sym} 2100 0 0 1 {name=lMPKB lab=VDD}
 C {lab_pin.sym} 2100 30 0 1 {name=lMPKD lab=VKP}
 C {lab_pin.sym} 2100 -30 0 1 {name=lMPKS lab=VDD}
-T {Clamp reference diode} 2020 45 0 0 0.2 0.2 {}
+T {Clamp reference diode, 2 x 1u/0.5u, so MPC gives Ika/2 a finger} 2020 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPC l=0.5u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.38p ad=2.38p ps=14.68u pd=14.68u}
@@ -89,24 +90,24 @@ C {lab_pin.sym} 240 260 0 0 {name=lMPCG lab=VKP}
 C {lab_pin.sym} 280 260 0 1 {name=lMPCB lab=VDD}
 C {lab_pin.sym} 280 290 0 1 {name=lMPCD lab=CLP}
 C {lab_pin.sym} 280 230 0 1 {name=lMPCS lab=VDD}
-T {7 Ika against half the diode current, so the clamp starts
+T {3.5 Ika against a quarter of the diode current, so the clamp starts
 near 87 uA of diode current, above the 84 uA of full scale at fast and cold} 200 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 500 260 0 0 {name=lMPXG lab=CLP}
 C {lab_pin.sym} 540 260 0 1 {name=lMPXB lab=VDD}
 C {lab_pin.sym} 540 290 0 1 {name=lMPXD lab=CLP}
 C {lab_pin.sym} 540 230 0 1 {name=lMPXS lab=VDD}
-T {Carries half the excess above the clamp} 460 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MPS l=0.2u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Carries a quarter of the excess above the clamp} 460 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MPS l=0.2u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.06p ad=3.06p ps=18.68u pd=18.68u}
+as=4.08p ad=4.08p ps=24.68u pd=24.68u}
 C {lab_pin.sym} 760 260 0 0 {name=lMPSG lab=CLP}
 C {lab_pin.sym} 800 260 0 1 {name=lMPSB lab=VDD}
 C {lab_pin.sym} 800 290 0 1 {name=lMPSD lab=VBP}
 C {lab_pin.sym} 800 230 0 1 {name=lMPSS lab=VDD}
-T {3 times the half excess back into VBP
+T {6 times the quarter excess back into VBP
 cancels the 1.5x copy above the clamp} 720 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPD l=0.26u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
