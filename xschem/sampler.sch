@@ -79,9 +79,9 @@ C {lab_pin.sym} 720 150 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 120 0 0 {name=l31 sig_type=std_logic lab=CKM}
 C {lab_pin.sym} 720 120 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {same as the D side} 790 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=M9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.306p ad=0.306p ps=2.48u pd=2.48u}
 C {lab_pin.sym} 20 380 0 1 {name=l33 sig_type=std_logic lab=QM}
 C {lab_pin.sym} 20 320 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 350 0 0 {name=l35 sig_type=std_logic lab=SM}
@@ -111,9 +111,9 @@ C {lab_pin.sym} 20 600 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 570 0 0 {name=l47 sig_type=std_logic lab=QMB}
 C {lab_pin.sym} 20 570 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {cross-coupled half, same as the input device} 90 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 350 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 350 0 0 {name=M13 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.306p ad=0.306p ps=2.48u pd=2.48u}
 C {lab_pin.sym} 720 380 0 1 {name=l49 sig_type=std_logic lab=QMB}
 C {lab_pin.sym} 720 320 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 350 0 0 {name=l51 sig_type=std_logic lab=RM}
@@ -144,9 +144,9 @@ C {lab_pin.sym} 680 570 0 0 {name=l63 sig_type=std_logic lab=QM}
 C {lab_pin.sym} 720 570 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {mirror of the QM side} 790 560 0 0 0.15 0.15 {}
 T {SLAVE, OPEN WHILE CKMB IS HIGH} 1500 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1520 -70 0 1 {name=l65 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 1520 -130 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 -100 0 0 {name=l67 sig_type=std_logic lab=QM}
@@ -160,25 +160,25 @@ C {lab_pin.sym} 1820 -130 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -100 0 0 {name=l71 sig_type=std_logic lab=CKMB}
 C {lab_pin.sym} 1820 -100 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {clock pull-up} 1890 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 20 0 0 {name=M19 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 20 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1520 -10 0 1 {name=l73 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 1520 50 0 1 {name=l74 sig_type=std_logic lab=ss_mid}
 C {lab_pin.sym} 1480 20 0 0 {name=l75 sig_type=std_logic lab=QM}
 C {lab_pin.sym} 1520 20 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {small, loads the master} 1590 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1520 90 0 1 {name=l77 sig_type=std_logic lab=ss_mid}
 C {lab_pin.sym} 1520 150 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 120 0 0 {name=l79 sig_type=std_logic lab=CKMB}
 C {lab_pin.sym} 1520 120 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {clock at the foot} 1590 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2220 -70 0 1 {name=l81 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2220 -130 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 -100 0 0 {name=l83 sig_type=std_logic lab=QMB}
@@ -192,83 +192,101 @@ C {lab_pin.sym} 2520 -130 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 -100 0 0 {name=l87 sig_type=std_logic lab=CKMB}
 C {lab_pin.sym} 2520 -100 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {mirror of the SS side} 2590 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 20 0 0 {name=M23 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 20 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2220 -10 0 1 {name=l89 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2220 50 0 1 {name=l90 sig_type=std_logic lab=rs_mid}
 C {lab_pin.sym} 2180 20 0 0 {name=l91 sig_type=std_logic lab=QMB}
 C {lab_pin.sym} 2220 20 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {mirror of the SS side} 2290 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2220 90 0 1 {name=l93 sig_type=std_logic lab=rs_mid}
 C {lab_pin.sym} 2220 150 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 120 0 0 {name=l95 sig_type=std_logic lab=CKMB}
 C {lab_pin.sym} 2220 120 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {mirror of the SS side} 2290 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 350 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 350 0 0 {name=M25 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1520 380 0 1 {name=l97 sig_type=std_logic lab=Q}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 1520 380 0 1 {name=l97 sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1520 320 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 350 0 0 {name=l99 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 1520 350 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {Q rise into the encoder load} 1590 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 350 0 0 {name=M26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {pull-up of the QS side} 1590 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 350 0 0 {name=M26 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1820 380 0 1 {name=l101 sig_type=std_logic lab=Q}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 1820 380 0 1 {name=l101 sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1820 320 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 350 0 0 {name=l103 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1820 350 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {holds Q high} 1890 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 470 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {holds QS high} 1890 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 470 0 0 {name=M27 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1520 440 0 1 {name=l105 sig_type=std_logic lab=Q}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 1520 440 0 1 {name=l105 sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1520 500 0 1 {name=l106 sig_type=std_logic lab=q_mid}
 C {lab_pin.sym} 1480 470 0 0 {name=l107 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 1520 470 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {drives the flop input and the wire} 1590 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 570 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {QS side, light load} 1590 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 570 0 0 {name=M28 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {lab_pin.sym} 1520 540 0 1 {name=l109 sig_type=std_logic lab=q_mid}
 C {lab_pin.sym} 1520 600 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 570 0 0 {name=l111 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1520 570 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {drives the flop input and the wire} 1590 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 350 0 0 {name=M29 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {QS side, light load} 1590 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 350 0 0 {name=M29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2220 380 0 1 {name=l113 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2220 320 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 350 0 0 {name=l115 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2220 350 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {internal side, light load} 2290 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 350 0 0 {name=M30 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {QB side, drives the buffer} 2290 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 350 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2520 380 0 1 {name=l117 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2520 320 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2480 350 0 0 {name=l119 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2480 350 0 0 {name=l119 sig_type=std_logic lab=QS}
 C {lab_pin.sym} 2520 350 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {internal side, light load} 2590 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 470 0 0 {name=M31 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {QB side, drives the buffer} 2590 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 470 0 0 {name=M31 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 2220 440 0 1 {name=l121 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2220 500 0 1 {name=l122 sig_type=std_logic lab=qb_mid}
 C {lab_pin.sym} 2180 470 0 0 {name=l123 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2220 470 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {internal side, light load} 2290 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 570 0 0 {name=M32 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {QB side, drives the buffer} 2290 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 570 0 0 {name=M32 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 2220 540 0 1 {name=l125 sig_type=std_logic lab=qb_mid}
 C {lab_pin.sym} 2220 600 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 570 0 0 {name=l127 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2180 570 0 0 {name=l127 sig_type=std_logic lab=QS}
 C {lab_pin.sym} 2220 570 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {internal side, light load} 2290 560 0 0 0.15 0.15 {}
+T {QB side, drives the buffer} 2290 560 0 0 0.15 0.15 {}
+T {OUTPUT BUFFER} 2900 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 350 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2920 380 0 1 {name=l129 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2920 320 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2880 350 0 0 {name=l131 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2920 350 0 1 {name=l132 sig_type=std_logic lab=VDD}
+T {2u: Q rises through 30 fF of route and the
+encoder input within the settling time at ss} 2990 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 470 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2920 440 0 1 {name=l133 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2920 500 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2880 470 0 0 {name=l135 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2920 470 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {1u, falls as fast as M33 rises} 2990 460 0 0 0.15 0.15 {}

@@ -86,7 +86,7 @@ X5 vdd vss d5 db5 ckm0 ckmb0 q5 sampler
 X6 vdd vss d6 db6 ckm0 ckmb0 q6 sampler
 X7 vdd vss d7 db7 ckm0 ckmb0 q7 sampler
 
-* ENCODER INPUT AND WIRE
+* ENCODER INPUT AND ITS ROUTE, AS IN THE MACRO
 XL0 l0 q0 vdrv vss sg13g2_inv_1
 XL1 l1 q1 vdrv vss sg13g2_inv_1
 XL2 l2 q2 vdrv vss sg13g2_inv_1
@@ -95,14 +95,14 @@ XL4 l4 q4 vdrv vss sg13g2_inv_1
 XL5 l5 q5 vdrv vss sg13g2_inv_1
 XL6 l6 q6 vdrv vss sg13g2_inv_1
 XL7 l7 q7 vdrv vss sg13g2_inv_1
-XCQ0 q0 vss cparasitic C=5f
-XCQ1 q1 vss cparasitic C=5f
-XCQ2 q2 vss cparasitic C=5f
-XCQ3 q3 vss cparasitic C=5f
-XCQ4 q4 vss cparasitic C=5f
-XCQ5 q5 vss cparasitic C=5f
-XCQ6 q6 vss cparasitic C=5f
-XCQ7 q7 vss cparasitic C=5f
+XCQ0 q0 vss cparasitic C=30f
+XCQ1 q1 vss cparasitic C=30f
+XCQ2 q2 vss cparasitic C=30f
+XCQ3 q3 vss cparasitic C=30f
+XCQ4 q4 vss cparasitic C=30f
+XCQ5 q5 vss cparasitic C=30f
+XCQ6 q6 vss cparasitic C=30f
+XCQ7 q7 vss cparasitic C=30f
 
 .control
 set num_threads=1
