@@ -5,7 +5,8 @@ Before design work the plan went through a review that worked concrete cases thr
 it on paper and kept only faults that a failing case could show (R1 to R10). A second
 reading of the plan added cases C1 to C5. Once the first cut converted at tt, a review
 of its netlists, benches and results, with runs outside CI, added R11 to R19, and the
-work on the drawn ring added X1 to X3. Each finding is listed below with its failing
+work on the drawn ring added X1 to X3. A review of the drawn ring, with runs outside CI,
+added R20 to R25. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -26,9 +27,10 @@ Findings
        near fs, so the modulo-32 advance wraps and twice full scale reads as a small
        or reversed code.
      - Serious
-     - ``vco_bias`` clamps the starve current and adds a keep-alive current of 2 Ika
-       into VBP, which runs the starved ring at 30 to 41 MHz on the extracted ring. The
-       encoder raises OVR below 3 codes and clamps CODE.
+     - ``vco_bias`` clamps the starve current and adds a keep-alive current into VBP
+       (1.33 Ika with the threefold stage copy, the stage current of the earlier 2 Ika
+       with a twofold copy), which runs the starved ring at 30 to 41 MHz on the
+       extracted ring. The encoder raises OVR below 3 codes and clamps CODE.
      - ``overload`` at every corner with +-0.8 and +-2.0 V, held by the project rows
        ``overload_fast``, ``overload_starved_low`` and ``overload_starved_high``, and
        the whole-macro staircase outside CI (``benches/outside/staircase.sp``). The
@@ -73,7 +75,9 @@ Findings
      - The start-up figure could pass with the transconductor still off.
      - Minor
      - The figure needs both rings within 2% of their settled frequency. The bias
-       stays on while EN is low, and series switches open the tail drains.
+       stays on while EN is low. The series switches that once opened the tail drains
+       are held on since 20d4508, because the transconductor feeds the ring bias while
+       EN is low, so nothing on VDDH switches with EN (R22).
      - ``startup`` at every corner, with IA and IB saved in its record.
    * - R8
      - A three-input detector on Q and its complement fires a second boundary on a
@@ -121,11 +125,11 @@ Findings
      - The level shifter's worst crossing (ss, -40 C, VDD 1.08 V, VDDH 3.6 V) was
        never run.
      - Serious
-     - The shifter is sized for that crossing.
-     - Project row ``startup_shifter_crossing`` runs ``startup`` at ss_cold with
-       VDDH 3.6 V. The shifter flips there, and the row reads 14.4 ns (CI run of
-       2e87d37), against 20.8 ns on the first cut, which had the same slow-ring cause
-       as the startup row (R12).
+     - Withdrawn with the level shifter (R22). Since 20d4508 no device on VDDH
+       switches with EN, so the shifter drove nothing and its row
+       ``startup_shifter_crossing`` could not fail for the reason it gave. Both are
+       removed.
+     - The macro netlist has no level shifter. ``startup`` at every corner.
    * - C5
      - Encoder timing closed at 50% duty can fail at 45% or 55%.
      - Minor
@@ -147,8 +151,8 @@ Findings
      - Serious
      - The transconductor's current stays in the ring bias while EN is low, and the
        presets hold the stages, so start-up is only the stages leaving the preset.
-     - ``startup`` at every corner and at the level shifter's crossing
-       (``startup_shifter_crossing``).
+     - ``startup`` at every corner, and outside CI at slow and hot and at fast and
+       cold (design notes, Crossing runs).
    * - R13
      - One signoff run of the first cut took about 465 CPU minutes at 86 s per time20
        run, twice the budget, and a 2-core CI would not finish.
@@ -168,9 +172,10 @@ Findings
      - Stages whose starve devices set the current at every corner, a design target
        of 22 codes/V at every corner and crossing with every ring under 420 MHz, and
        .noise of vco_bias with the model.
-     - ``codes`` and ``tune`` print the gain at every corner (README, Results). The
-       target is missed at tt and ss_cold (pending: conversion_gain); ``tune`` was not
-       run at the crossings. The noise runs come with the model (pending).
+     - ``codes`` and ``tune`` print the gain at every corner (README, Results), and
+       ``tune`` ran at the crossings outside CI (design notes, Conversion gain). The
+       target is missed at ss_cold and at slow and hot (pending: conversion_gain).
+       The noise runs come with the model (pending).
    * - R15
      - ``tune`` loaded the rings with static sampler inputs at 5 ps and read 2.2 to
        2.6% more gain than ``codes``, which uses up the model's 3% agreement.
@@ -192,12 +197,13 @@ Findings
        18 uA at 0.8 V, above the 15.5 uA dead zone, so the starved ring follows the
        input again.
      - Serious
-     - The dead zone raised from 2.5 to 3 Ika (18.6 uA) and the keep-alive from Ika/3
-       to 2 Ika, so the starved ring runs on the keep-alive rather than stopping. On the
-       schematic ring the dead zone then holds 17.1 uA at tt and ss_cold but not at
-       ff_hot (design notes, Ring under Design failures).
+     - Three attempts. The dead zone raised from 2.5 to 3 Ika (18.6 uA) with the
+       keep-alive from Ika/3 to 2 Ika held at tt and ss_cold but not at ff with wcs
+       (50.4 MHz). The third attempt came with the gain work (R20): the transconductor's
+       span of +-33 uA at full scale leaves the starved side under 2 uA at +-0.8 V at
+       every corner, so a dead zone of Ika (6.2 uA) holds it with margin.
      - ``overload`` at ff_wcs outside CI (``benches/outside/solver.toml``; design
-       notes, Crossing runs). Pending: dead_zone_crossing.
+       notes, Crossing runs): the starved ring reads 32.6 to 34.2 MHz.
    * - R18
      - Estimated wire loads sat inside the ring's leaf cells, which LVS of the drawn
        ring would refuse and the extraction would count twice.
@@ -246,9 +252,62 @@ Findings
        next rise spreads by 0.15%.
      - Minor
      - Not fixed. The reading errs towards a larger linearity figure, which stays
-       under its limits. A reading over whole periods needs levels longer by about
-       4 ns, which the CPU budget does not hold; an estimator that takes the phase of
-       all 32 nodes at each instant is the other way.
-     - Outside reading of the raw files of the CI run of 50fa8f5 (design notes, Open
-       items).
-
+       under its limits. A reading over whole periods was built and run outside CI:
+       it read about 0.2% of span less at tt, but cost 1.4 to 2.15 times the CPU of
+       ``tune``, which the account with the frozen yardstick (R24) does not hold.
+     - Outside reading of the raw files of the CI run of 50fa8f5, and ``tune`` with
+       whole-period windows outside CI (design notes, Open items). Pending:
+       tune_window.
+   * - R20
+     - At the drawn ring's gain (14.6 codes/V at ss_cold, 11.7 at slow and hot) an
+       ideal two-ring quantizer gives a median SNR of 49.0 dB at -1 dBFS at ss_cold
+       before any noise, at the SNR row.
+     - Serious
+     - Transconductor span of +-33 uA (pair 16 x 10u/1u, 32 squares of rppd), a dead
+       zone of Ika, the clamp moved above the new full scale, and stages that copy the
+       bias three times so that the bias branches cost less power. Four attempts are
+       recorded; the gain at ss_cold reaches 18.7 codes/V, short of 22.
+     - ``tune`` and ``codes`` at every corner, and ``tune`` at the crossings outside
+       CI (design notes, Conversion gain). Pending: conversion_gain. The model's SNR is
+       pending with the model.
+   * - R21
+     - Each sampler output is a node of the slave latch, and a 30 fF route to the
+       encoder would push its settling past 1.0 ns at ss_cold.
+     - Serious
+     - An output buffer inside the sampler cell, and a 30 fF route estimate on every
+       QA and QB in the macro.
+     - ``sampler_settling`` on ``convert`` at every corner with the routes, and the
+       sampler block bench at ss_cold and ss_bcs outside CI. It reads 1.05 ns at
+       ss_bcs (pending: sampler_crossing).
+   * - R22
+     - The level shifter drove nothing since the transconductor began feeding the
+       ring bias while EN is low, so its row could not fail for its reason.
+     - Serious
+     - The shifter, its pins, wire loads, testbench and row are removed (design notes,
+       Level shifter removed).
+     - The macro netlist has no ``lvlshift``. ``startup`` at every corner.
+   * - R23
+     - ``convert``'s 128-sample SNDR is a draw on the rings' start state: from tt's
+       curves, a median of 45.9 dB over 400 start states and a lowest value of
+       36.5 dB.
+     - Serious
+     - The distribution is stated beside the row in the design notes. The row and its
+       record stay as they are, and the model will convert the same record.
+     - ``convert`` at every corner. The model's figure beside it is pending.
+   * - R24
+     - The CPU yardstick simulated the present macro, so the account read about 9%
+       low as the design grew.
+     - Minor
+     - ``benches/outside/time20.sp`` simulates a frozen copy of the first cut's
+       netlists, written by ``scripts/freeze_yardstick.py`` from commit 94a68e1 and run
+       from its own configuration.
+     - The CPU account of every CI log (design notes, CPU account).
+   * - R25
+     - The merged-finger extraction reads the ring about 8% fast, with no known cause.
+     - Minor
+     - The cause is the kit's MOS parameters, which divide the outer fringe
+       capacitance per width (cfrw) by ng. ``ring_range`` keeps the finger-by-finger
+       netlist.
+     - ``tune`` at ss_cold on the finger-by-finger netlist outside CI: 17.3 codes/V
+       against 18.7 merged (design notes, Extracted ring in the macro benches).
+       Pending: extraction_fingers.
