@@ -273,20 +273,20 @@ C {lab_pin.sym} 2180 570 0 0 {name=l127 sig_type=std_logic lab=QS}
 C {lab_pin.sym} 2220 570 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {QB side, drives the buffer} 2290 560 0 0 0.15 0.15 {}
 T {OUTPUT BUFFER} 2900 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 350 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 350 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2920 380 0 1 {name=l129 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2920 320 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2880 350 0 0 {name=l131 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2920 350 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {2u: Q rises through 30 fF of route and the
-encoder input within the settling time at ss} 2990 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 470 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1u: Q rises through 30 fF of route and the encoder
+input within the settling time at ss. 2u cost 50 uW at tt} 2990 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 470 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2920 440 0 1 {name=l133 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2920 500 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2880 470 0 0 {name=l135 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2920 470 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {1u, falls as fast as M33 rises} 2990 460 0 0 0.15 0.15 {}
+T {0.5u, falls as fast as M33 rises} 2990 460 0 0 0.15 0.15 {}
