@@ -277,7 +277,7 @@ Findings
      - An output buffer inside the sampler cell, and a 30 fF route estimate on every
        QA and QB in the macro.
      - ``sampler_settling`` on ``convert`` at every corner with the routes, and the
-       sampler block bench at ss_cold and ss_bcs outside CI. It reads 1.05 ns at
+       sampler block bench at ss_cold and ss_bcs outside CI. It reads 1.10 ns at
        ss_bcs (pending: sampler_crossing).
    * - R22
      - The level shifter drove nothing since the transconductor began feeding the
