@@ -17,19 +17,19 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit 2e87d37 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit a69425c (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF FAIL on one project row, `sampler_settling` at ss_cold, which has since been listed as pending; no circuit changed after it. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ring_fmin | tune.fmin_mhz | 50 MHz min | 110.7 | 86.9 | 120.9 | met |
-| ring_fmax | tune.fmax_mhz | 450 MHz max | 236.6 | 178.5 | 274.3 | met |
-| linearity | tune.linearity_pct | 2% max | 0.41 | 0.28 | 0.20 | met |
-| linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 0.63 | 0.71 | 0.46 | met |
-| monotonic | codes.min_rise_codes | 1/32 code min | 3.97 | 2.91 | 4.88 | met |
-| offset | codes.offset_codes | reported | -0.03 | 0 | 0 | reported |
-| startup | startup.fundamental_ns | 20 ns max | 13.0 | 14.7 | 11.8 | met |
-| conversion_typical, conversion | convert.sndr_db | 38 dB min | 38.2 | 41.4 | 43.1 | met, with 0.2 dB to spare at tt (design notes, Open items) |
-| power | convert.power_mw | 3.2 mW max | 2.77 | | | met at tt, where it is specified |
+| ring_fmin | tune.fmin_mhz | 50 MHz min | 108.3 | 86.5 | 119.9 | met |
+| ring_fmax | tune.fmax_mhz | 450 MHz max | 277.2 | 204.7 | 325.5 | met |
+| linearity | tune.linearity_pct | 2% max | 0.47 | 0.63 | 0.83 | met |
+| linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 0.58 | 0.81 | 0.89 | met |
+| monotonic | codes.min_rise_codes | 1/32 code min | 5.25 | 3.69 | 6.53 | met |
+| offset | codes.offset_codes | reported | 0 | -0.03 | -0.06 | reported |
+| startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met |
+| conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.5 | 38.0 | 38.8 | met, with 0.03 dB to spare at ss_cold (a 128-sample record is a draw on the start state, design notes, Open items) |
+| power | convert.power_mw | 3.2 mW max | 3.19 | | | met at tt, where it is specified, with 0.01 mW to spare |
 | snr, sndr, sndr_stretch | model | 49, 38, 45 dB | | | | pending, no model yet |
 | gain_agreement | codes.gain_error_pct | 3% max | | | | pending, no model yet |
 | encoder rows | encoder, reset, flow | | | | | pending, no encoder yet |
@@ -38,16 +38,17 @@ Rows of the project's own configuration:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| overload_fast | overload.overload_fast_mhz | 450 MHz max | 273.0 | 203.2 | 322.7 | met |
-| overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 35.4 to 36.7 | 30.8 to 32.2 | 33.7 to 40.7 | met; missed at the ff and wcs crossing (pending: dead_zone_crossing) |
-| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 110.7 | 86.9 | 120.9 | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.42 | 0.68 | 0.33 | met; the block bench misses it at the ss and bcs crossing (pending: sampler_crossing) |
+| overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
+| overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
+| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.54 | 1.65 | 0.41 | missed at ss_cold by one metastable sample (pending: traphos:spec:sampler_settling) |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
-| clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.7 | 11.0, 10.6 | 4.7, 4.7 | met |
-| clock_overlap | clkbuf.overlap_ps | 30 ps max | 6.8 | 20.4 | 0 | met |
-| startup_shifter_crossing | startup.fundamental_ns at ss_cold with VDDH 3.6 V | 20 ns max | | 14.4 | | met |
+| clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 | met |
+| clock_overlap | clkbuf.overlap_ps | 30 ps max | 9.3 | 23.8 | 0 | met |
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 18,361 um2, and `ring_range` at 31 and 73 uA (limits 50 to 450 MHz) reading 101.2 and 220.2 MHz at tt, 78.5 and 167.6 MHz at ss_cold and 107.8 and 254.2 MHz at ff_hot. Conversion gain from `tune`: 19.9, 14.6 and 24.5 codes/V at tt, ss_cold and ff_hot (20.0, 14.6 and 24.6 from `codes`), below the design target of 22 codes/V at tt and ss_cold (pending: conversion_gain). One sign-off run of both configurations cost 18,808 CPU s, 135.1 time20 runs at the 139 s that time20 took in the same run, and 129.0 and 129.5 runs in the CI runs of 7d340f3 and da967ac (same circuits and benches), against a budget of 167 (design notes, CPU account). The block benches at the crossings and the whole-macro overload staircases ran outside CI (design notes, Crossing runs).
+Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.5 codes/V at slow and hot and at fast and cold (outside runs; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each, which costs about 0.25 mW of the power figure.
+
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. The CPU account, in runs of the frozen first-cut yardstick, is in the design notes (CPU account). The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 
