@@ -278,7 +278,9 @@ Findings
        QA and QB in the macro.
      - ``sampler_settling`` on ``convert`` at every corner with the routes, and the
        sampler block bench at ss_cold and ss_bcs outside CI. It reads 1.10 ns at
-       ss_bcs (pending: sampler_crossing).
+       ss_bcs (pending: sampler_crossing). At ss_cold the master's weak-inversion
+       regeneration makes the row a draw on metastability, and three attempts are
+       recorded (pending: sampler_settling; design notes, Metastability at ss_cold).
    * - R22
      - The level shifter drove nothing since the transconductor began feeding the
        ring bias while EN is low, so its row could not fail for its reason.

@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 120 0 0 {name=l15 sig_type=std_logic lab=CKM}
 C {lab_pin.sym} 20 120 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {1.5u foot, so the master follows D until CKM is low
-and resolves fast (0.96 ns at ss_cold against 1.18 ns at 1u)} 90 110 0 0 0.15 0.15 {}
+(0.96 ns at ss_cold against 1.18 ns at 1u, unbuffered, 5 fF load)} 90 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

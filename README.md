@@ -41,7 +41,7 @@ Rows of the project's own configuration:
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
 | ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.54 | 1.65 | 0.41 | missed at ss_cold by one metastable sample (pending: traphos:spec:sampler_settling) |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.54 | 1.65 | 0.41 | missed at ss_cold by one metastable sample; at ss_cold the row is a draw on metastability, with three attempts recorded (pending: traphos:spec:sampler_settling; design notes, Metastability at ss_cold) |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
 | clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 | met |
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 9.3 | 23.8 | 0 | met |
