@@ -46,15 +46,15 @@ Rows of the project's own configuration:
 | clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 | met |
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 9.3 | 23.8 | 0 | met |
 
-Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.5 codes/V at slow and hot and at fast and cold (outside runs on the sources of bced676, extracted ring; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each (R21).
+Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.6 codes/V at slow and hot and at fast and cold (outside runs on the sources of 6d2a454, extracted ring; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each (R21).
 
 The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 13,125 CPU s in the CI run of c13f0a4, 123.4 runs of the frozen first-cut yardstick (time20 took 106 s), against a budget of 167 (design notes, CPU account). That run gave every figure above again, with traphos SIGNOFF OPEN and rc=0. The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 
-The main curves of a tt record are below (`scripts/plot_convert.py`, from the CI run of 340bf8b at tt, on the schematic rings of the first cut).
+The main curves of a tt record are below (`scripts/plot_convert.py`, from `convert` at tt on the sources of 6d2a454, outside CI, whose circuits are those of the CI run of c13f0a4; it read 45.53 dB). The datasheet is `doc/datasheet.md`.
 
-![convert at tt](doc/convert_tt.png)
+![convert at tt](doc/convert_record.png)
 
 
 ## Tools and set-up
@@ -91,6 +91,6 @@ Bit i of QA is 1 when stage i of ring A had its p output above its n output at t
 | `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR and line fits |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `layout/` | `ring.tcl`, the Magic script that draws one ring, and `ring_png.py`, which draws `doc/ring_layout.png` from its GDS |
-| `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `freeze_yardstick.py` (writes the first cut's frozen netlist for the CPU yardstick from commit 94a68e1), `plot_convert.py` |
+| `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `freeze_yardstick.py` (writes the first cut's frozen netlist for the CPU yardstick from commit 94a68e1), `plot_convert.py` and `plot_tune.py` (the datasheet's curves) |
 | `tests/` | Unit tests of the measurement code and scripts, and planted faults in `tests/faults/` |
-| `doc/` | Design notes and the design review table |
+| `doc/` | Datasheet, design notes and the design review table |

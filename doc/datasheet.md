@@ -1,0 +1,123 @@
+# Traphos datasheet
+
+Traphos is a 500 MS/s ring-VCO quantizer macro in IHP SG13G2 for the motor-current channel of a drive chip. It digitises a shunt amplifier's differential output of +-0.4 V full scale at 1.0 V common mode over a 15.6 MHz band (fs/32). A degenerated PMOS transconductor on 3.3 V splits its current between two current-starved 16-stage pseudo-differential rings on 1.2 V, so that one ring speeds up while the other slows down. NAND set/reset master-slave samplers take all 16 stages of each ring on the falling edge of CLK. An encoder beside the macro turns each ring's 16 bits into a phase of 1/32 of a cycle, takes the first difference of each phase modulo 32 and subtracts ring B's count from ring A's. The subtraction cancels the rings' even harmonics and their common-mode drift. The conversion is first-order noise shaped, because each ring integrates its frequency into phase.
+
+```
+            VDDH 3.3 V                      VDD 1.2 V
+ INP ──┐  ┌───────────┐  IA   ┌──────────┐ 32 ┌────────────┐ 16  ┌──────────┐
+       ├──┤ gm        ├──────►│ ring A   ├───►│ 16 samplers├────►│          ├──► CODE[5:0]
+ INN ──┘  │ PMOS pair │  IB   ├──────────┤ 32 ├────────────┤ 16  │ encoder  ├──► VALID
+ IBIAS ──►│ rppd, bias├──────►│ ring B   ├───►│ 16 samplers├────►│ (logic)  ├──► OVR
+          └───────────┘ KA,KB └────▲─────┘    └─────▲──────┘     └──▲────▲──┘
+ EN ───────────────────────────────┘             CKM, CKMB        CLK   EN
+ CLK ─────────────────────────────────────► clock buffer
+```
+
+The macro (transconductor, two rings, 32 samplers and the clock buffer) is the analog IP. The encoder is synthesised logic and is not built yet, so every figure below comes from transistor runs decoded in Python at 500 MS/s.
+
+## Ports
+
+| Port | Dir | Domain | Description |
+|---|---|---|---|
+| VDD | supply | 1.2 V | Rings, samplers, clock buffer, encoder |
+| VDDH | supply | 3.3 V | Transconductor and its bias |
+| VSS | ground | | Common ground and substrate |
+| INP, INN | in | analog | Differential input, +-0.4 V full scale at 1.0 V common mode, from 200 ohm per side. Up to 2 V of difference reads as overload and never folds back |
+| IBIAS | in | VDDH | 10 uA reference current sourced into the pin |
+| EN | in | VDD | High runs the converter. Low while either supply ramps, and low for at least 10 ns each time it falls |
+| CLK | in | VDD | 500 MHz sample clock |
+| QA[15:0], QB[15:0] | out | VDD | Sampler outputs of rings A and B, each through a buffer, for a route of about 30 fF to the encoder. They change after CLK falls and hold until the next fall |
+| CODE[5:0], VALID, OVR, RST_N | | VDD | Encoder ports, not built yet |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max |
+|---|---|---|---|
+| VDD | 1.08 V | 1.2 V | 1.32 V |
+| VDDH | 3.0 V | 3.3 V | 3.6 V |
+| Temperature | -40 C | 27 C | 125 C |
+| Input common mode | 0.9 V | 1.0 V | 1.1 V |
+| CLK frequency | | 500 MHz | |
+| CLK duty | 45% | | 55% |
+| CLK edges | 50 ps | | 100 ps |
+
+The three sign-off corners are tt (typical, 1.2 V, 3.3 V, 27 C), ss_cold (slow, 1.08 V, 3.0 V, -40 C, worst-case passives) and ff_hot (fast, 1.32 V, 3.6 V, 125 C, best-case passives).
+
+## Results
+
+Every figure comes from the CI run of commit c13f0a4 (`.ci/run` in a clean clone, 8 cores), whose circuits are those of this release. The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model gives it; the model is not built yet.
+
+| Figure | Source | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Lowest ring frequency in full scale (MHz) | extracted ring | 50 min | 108.3 | 86.5 | 119.9 |
+| Highest ring frequency in full scale (MHz) | extracted ring | 450 max | 277.2 | 204.7 | 325.5 |
+| Linearity of the difference frequency (% of span) | extracted ring | 2 max | 0.47 | 0.63 | 0.83 |
+| The same, worst of 5 mismatch samples (% of span) | extracted ring | 2 max | 0.58 | 0.81 | 0.89 |
+| Conversion gain (codes/V), `tune` | extracted ring | | 26.6 | 18.7 | 32.8 |
+| Smallest rise of the mean code between DC levels (codes) | extracted ring | 1/32 min | 5.25 | 3.69 | 6.53 |
+| Zero-input offset (codes), untrimmed | extracted ring | reported | 0 | -0.03 | -0.06 |
+| Start-up to fundamental mode (ns) | extracted ring | 20 max | 14.2 | 15.4 | 12.5 |
+| SNDR of a 128-sample record, -6 dBFS at fs/128 (dB) | extracted ring | 38 min | 45.5 | 38.0 | 38.8 |
+| Sampler output settling after CLK falls (ns) | extracted ring | 1.0 max | 0.54 | 1.65 | 0.41 |
+| Fast ring at +-0.8 and +-2.0 V (MHz) | extracted ring | 450 max | 286.9 | 210.2 | 341.4 |
+| Starved ring at +-0.8 and +-2.0 V (MHz) | extracted ring | 20 to 45 | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 |
+| Clock skew, CKM and CKMB leaves (ps) | schematic | 15 max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 |
+| CKM and CKMB overlap (ps) | schematic | 30 max | 9.3 | 23.8 | 0 |
+| SNR at -1 dBFS in 15.6 MHz (dB) | model | 49 min | pending | pending | pending |
+| SNDR at -6 dBFS in 15.6 MHz (dB) | model | 38 min, 45 stretch | pending | pending | pending |
+| Gain agreement, model against transistors (%) | model | 3 max | pending | pending | pending |
+
+The 128-sample SNDR record is a draw on the rings' start state, so its ss_cold figure stands only 0.03 dB above the row. At ss_cold one sampler output settled 1.65 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
+
+## Curves
+
+![tuning curves](tune_corners.png)
+
+The tuning curves of both rings at the three corners (`scripts/plot_tune.py`, from `signoff sim signoff/traphos.toml tune --corner C --samples 0` on the sources of 6d2a454, outside CI, which read the same fmin, fmax, linearity and gain as the CI run of c13f0a4).
+
+![convert record](convert_record.png)
+
+A 128-sample record of a -6 dBFS sine at fs/128 and its spectrum (`scripts/plot_convert.py`, from `convert` at tt on the sources of 6d2a454, outside CI, SNDR 45.53 dB).
+
+![drawn ring](ring_layout.png)
+
+One ring as drawn by `layout/ring.tcl` (vco_bias with its common-centroid starve mirrors and 16 vco_stage cells), 14,930 um2.
+
+The model's spectrum at -1 dBFS and the noise estimate come with the model and are pending.
+
+## Power
+
+| Block | Power at tt (mW) | Source |
+|---|---|---|
+| Transconductor and bias (VDDH) | 0.42 | schematic |
+| Two rings | 1.32 | extracted ring |
+| 32 samplers with their 30 fF output routes | 0.83 | schematic |
+| Clock buffer | 0.64 | schematic |
+| Macro, during conversion | 3.19 (limit 3.2) | `convert` at tt, CI run of c13f0a4 |
+| Encoder | pending | flow power report |
+
+The split by block comes from the zero-input power run (`benches/outside/power.sp` with one current meter per block, outside CI on the sources of 6d2a454), which reads 3.21 mW in all. The sum of macro and encoder is stated once the encoder is built.
+
+## Changes from the reference design
+
+The design starts from the standard-cell VCO converter with a back-gate VCO and a fat-tree encoder (A Standard-cell Based A/D Converter with a Back-gate VCO and a Fat Tree Encoder, slides).
+
+| Reference design (thin-box SOI, 0.75 V) | Traphos (bulk SG13G2) | Reason |
+|---|---|---|
+| Thin-box SOI process | IHP SG13G2 bulk 130 nm | The kit on which the motor-drive chip is built |
+| Back-gate tuning of plain inverters | Current-starved stages, whose starve currents come from the input transconductor | SG13G2 has no independent back gate |
+| Input applied to the back gates | Degenerated PMOS pair of sg13_hv devices on 3.3 V, with rppd degeneration | A 1.2 V stack has no headroom at 1.08 V and -40 C, and the resistor sets the gain |
+| One 64-stage ring | Two 16-stage rings in antiphase, codes subtracted | Even harmonics limited the reference to 18.7 dB SNDR |
+| 800 MS/s | 500 MS/s, band fs/32 = 15.6 MHz | Encoder timing in 130 nm standard cells |
+| Sampler output read by the encoder directly | NAND set/reset master and slave with an output buffer, output held for a whole cycle | The encoder's clock insertion delay must not race the sampler, and the route to the encoder must not load the slave |
+| No overload handling | Rings clamped below fs with a keep-alive current, and an overload flag with CODE clamped in the encoder | An overcurrent must never read as a small or reversed current |
+
+## Open items
+
+These stand in `signoff/pending` with their reasons:
+
+- The real-number model and every figure that it gives (SNR, SNDR, gain agreement, noise estimate), and its planted fault.
+- The encoder, its self-checking and reset benches, its replay of the convert record, its flow, timing and power, and its planted fault.
+- Sampler settling at ss_cold (1.65 ns against 1.0 ns), a draw on metastability with three attempts recorded.
+- Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
+- Sampler settling in the block testbench at ss with best-case passives (1.10 ns), the tuning window shorter than one slow ring period, and the merged-finger extraction reading about 8% fast.
