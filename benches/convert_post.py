@@ -41,6 +41,10 @@ def main():
             errors += 1
             print(f"note: undecodable word at sample {len(phase_a)}: {error}")
             break
+    # SAMPLER WORDS
+    # One line per sample, QA[15:0] then QB[15:0], each written bit 15 first.
+    words = [f"{''.join(map(str, word_a[::-1]))} {''.join(map(str, word_b[::-1]))}" for word_a, word_b in zip(bits_a, bits_b)]
+    (run / "words.txt").write_text("\n".join(words) + "\n")
     print(f"unsettled_bits = {unsettled_a + unsettled_b}")
     print(f"decode_errors = {errors}")
 
