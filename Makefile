@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists layout extract unit signoff cpu test convert clean
+.PHONY: all deps netlists layout extract rtl unit signoff cpu test convert clean
 
 all: netlists layout extract
 
@@ -48,6 +48,20 @@ extract: build/extracted/ring_merged.spice
 build/extracted/ring_merged.spice: build/gds/ring.gds $(NETLISTS) scripts/merge_fingers.py
 	signoff extract signoff/ring.toml ring
 	python3 scripts/merge_fingers.py build/extracted/ring.spice $@
+
+# RTL BENCHES
+# Verilator builds the encoder bench with its own optimisation flags (no -march).
+rtl: build/rtl/encoder/Vencoder build/rtl/reset/encoder_reset.vvp
+
+build/rtl/encoder/Vencoder: rtl/encoder.sv benches/encoder/bench.cpp
+	@mkdir -p $(@D)
+	verilator --cc --exe --build -j 2 -Wall --top-module encoder --Mdir $(@D) -o Vencoder \
+	  rtl/encoder.sv benches/encoder/bench.cpp > $(@D)/build.log 2>&1 \
+	  || { cat $(@D)/build.log; rm -f $@; exit 1; }
+
+build/rtl/reset/encoder_reset.vvp: rtl/encoder.sv benches/encoder/reset.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/encoder.sv benches/encoder/reset.sv
 
 # TESTS
 unit: deps

@@ -13,7 +13,7 @@ module encoder (
 
   localparam int LATENCY = 4;          // rising edges from the one that registers QA/QB to the one that registers CODE
   localparam int STARTUP_SAMPLES = 10; // 20 ns of ring start-up after EN rises
-  localparam int OVERLOAD_CODES = 3;
+  localparam logic [4:0] OVERLOAD_CODES = 5'd3;
   localparam logic signed [5:0] FULL_CODE = 6'sd31;
 
   // The synchroniser's second flop rises on edge m. The first word sampled 20 ns after
@@ -90,28 +90,22 @@ module encoder (
   end
 
   // STAGE 4: RING SUBTRACTION, OVERLOAD AND CLAMP
-  logic signed [5:0] difference;
+  // In overload the code goes to full scale on the side of the faster ring. Two equally
+  // starved rings give no sign, so the code is then 0.
+  logic signed [5:0] difference, clamped;
   logic overload;
 
   assign difference = $signed({1'b0, advance_a}) - $signed({1'b0, advance_b});
   assign overload = (advance_a <= OVERLOAD_CODES) || (advance_b <= OVERLOAD_CODES);
+  assign clamped = difference[5] ? -FULL_CODE : difference == 6'sd0 ? 6'sd0 : FULL_CODE;
 
-  // In overload the code goes to full scale on the side of the faster ring. Two equally
-  // starved rings give no sign, so the code is then 0.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code <= '0;
       ovr  <= 1'b0;
     end else begin
-      ovr <= overload;
-      if (!overload)
-        code <= difference;
-      else if (difference > 0)
-        code <= FULL_CODE;
-      else if (difference < 0)
-        code <= -FULL_CODE;
-      else
-        code <= '0;
+      code <= overload ? clamped : difference;
+      ovr  <= overload;
     end
   end
 
