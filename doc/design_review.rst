@@ -30,11 +30,11 @@ Findings
      - ``vco_bias`` clamps the starve current and adds a keep-alive current into VBP
        (1.33 Ika with the threefold stage copy, the stage current of the earlier 2 Ika
        with a twofold copy), which runs the starved ring at 30 to 41 MHz on the
-       extracted ring. The encoder raises OVR below 3 codes and clamps CODE.
+       extracted ring. The encoder raises OVR at 3 codes or fewer and clamps CODE.
      - ``overload`` at every corner with +-0.8 and +-2.0 V, held by the project rows
        ``overload_fast``, ``overload_starved_low`` and ``overload_starved_high``, and
        the whole-macro staircase outside CI (``benches/outside/staircase.sp``). The
-       encoder's overload sequences are not built yet (pending).
+       ``encoder`` bench starves either ring at 0 to 5 codes against 20 and 28.
    * - R2
      - A crossed 16-stage ring has a stable state with p equal to n in every stage,
        and a preset of one stage leaves extra edges after a short EN-low pulse.
@@ -62,7 +62,8 @@ Findings
      - VALID ignored EN, clock gaps and the first difference after reset.
      - Minor
      - Two-flop EN synchroniser, VALID low while EN is low and through start-up.
-     - Encoder bench and reset test, not built yet (pending).
+     - ``encoder`` bench with EN toggles and resets, ``reset`` test with unknown
+       inputs while reset is asserted.
    * - R6
      - The 128-sample SNDR moves by up to 6 dB with the rings' start phase.
      - Minor
@@ -85,7 +86,8 @@ Findings
      - Minor
      - Circular three-input majority before the thermometer is formed.
      - The Python decoder applies it, and ``tests/test_phases.py`` checks every
-       single bubble. The RTL encoder is not built yet (pending).
+       single bubble. The ``encoder`` bench checks every single bubble on every
+       position through the RTL.
    * - R9
      - The sampler output settles about 0.95 ns after CLK falls at the slow corner.
      - Minor
@@ -105,22 +107,24 @@ Findings
        most samples, so OVR stays low in a deep overload.
      - Serious
      - OVR at 3 codes or fewer, and no ring below 70 MHz in range at any corner.
-     - Project row ``ring_in_range_low`` on ``tune`` at every corner. The encoder
-       threshold is not built yet (pending).
+     - Project row ``ring_in_range_low`` on ``tune`` at every corner. The
+       ``encoder`` bench checks OVR and the clamp at 2 and 3 codes and no OVR at 4.
    * - C2
      - If CLK stops while EN is low, the synchroniser never sees EN low and VALID
        stays high through a restart.
      - Serious
      - EN low clears the synchroniser, the start-up counter and VALID
        asynchronously, with synchronous release.
-     - Encoder test with CLK stopped while EN is low, not built yet (pending).
+     - ``encoder`` bench with CLK stopped while EN is low, including an EN-low pulse
+       with no clock edge inside it.
    * - C3
      - The stage order and polarity of QA and QB were undefined, so the RTL and the
        Python decoder could disagree in sign.
      - Serious
      - The port table defines them (README, Ports).
-     - Python decoder tests fix the convention. Replaying recorded sampler words
-       through the RTL is not built yet (pending).
+     - Python decoder tests fix the convention. The ``encoder`` bench replays the
+       sampler words of a tt ``convert`` record through the RTL, and its codes must
+       equal the Python decoder's (row ``encoder_replay``).
    * - C4
      - The level shifter's worst crossing (ss, -40 C, VDD 1.08 V, VDDH 3.6 V) was
        never run.

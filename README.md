@@ -13,7 +13,7 @@ Traphos is a 500 MS/s ring-VCO quantizer in IHP SG13G2 for the motor-current cha
  CLK ─────────────────────────────────────► clock buffer
 ```
 
-The analog macro (transconductor, two rings, 32 samplers and the clock buffer) is simulated on transistors in every ngspice run. The encoder is not built yet. In transistor runs a Python decoder (`traphos/phases.py`) does its job on the sampler outputs.
+The analog macro (transconductor, two rings, 32 samplers and the clock buffer) is simulated on transistors in every ngspice run. The encoder (`rtl/encoder.sv`) is synthesisable SystemVerilog, run under Verilator and Icarus Verilog; its OpenROAD flow is not built yet. In transistor runs a Python decoder (`traphos/phases.py`) does its job on the sampler outputs.
 
 ## Results
 
@@ -59,11 +59,12 @@ The main curves of a tt record are below (`scripts/plot_convert.py`, from the CI
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command installed on the design machine, and reads its verdict from the last line: only SIGNOFF PASS is signed off. It also uses ngspice, xschem, Magic (the ring's layout script), KLayout's Python module (`$PYTHON_EXE`, for the layout picture) and the IHP SG13G2 PDK under `$PDK_ROOT`, GNU time (`/usr/bin/time`, for the CPU account), and Python 3 with numpy, scipy and pytest. `make convert` and `make test` check numpy and scipy before they simulate and install them with pip if they are missing; `.ci/run` also installs pytest and GNU time.
+The project needs `signoff`, the sign-off command installed on the design machine, and reads its verdict from the last line: only SIGNOFF PASS is signed off. It also uses ngspice, xschem, Magic (the ring's layout script), KLayout's Python module (`$PYTHON_EXE`, for the layout picture) and the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator and Icarus Verilog (the encoder benches), Yosys with read_slang (synthesis counts), GNU time (`/usr/bin/time`, for the CPU account), and Python 3 with numpy, scipy and pytest. `make convert` and `make test` check numpy and scipy before they simulate and install them with pip if they are missing; `.ci/run` also installs pytest and GNU time.
 
 | Command | What it does |
 |---|---|
 | `make convert` | Netlists the leaf cells, draws and extracts the ring, and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power. It takes about 20 minutes on one core (1,063 s of ngspice analysis for `convert` at tt in the CI run of 2e87d37, with 8 runs sharing 8 cores) |
+| `make rtl` | Builds the encoder's Verilator bench and Icarus reset test into `build/rtl` (the benches' scripts also build them when they run) |
 | `make test` | Builds the same, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the pending list, then runs the CPU yardstick `benches/outside/time20.sp` (20 ns of the first cut's frozen macro) once and prints the CPU account in time20 runs |
 
 ## Ports
@@ -78,6 +79,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | EN | in | VDD | High runs the converter. Must be low while either supply ramps, and low for at least 10 ns each time it falls |
 | CLK | in | VDD | 500 MHz, 45 to 55% duty, edges of 50 to 100 ps, without gaps while EN is high |
 | QA[15:0], QB[15:0] | out | VDD | Sampler outputs of rings A and B, each through a buffer inside its sampler, for a route of about 30 fF to the encoder. They change after CLK falls, settle within 1.0 ns and hold until the next fall |
+| RST_N | in | VDD | Encoder reset, asserted asynchronously and released synchronously to CLK by its driver |
+| CODE[5:0] | out | VDD | Encoder output, two's complement, one word per CLK cycle, 4 rising edges after the samplers' word is registered |
+| VALID | out | VDD | Low after reset, while EN is low, and until 10 samples of start-up and the pipeline are complete |
+| OVR | out | VDD | A ring advanced 3 codes or fewer in the sample. CODE is then +31 or -31 towards the faster ring |
 
 Bit i of QA is 1 when stage i of ring A had its p output above its n output at the falling edge of CLK. Stages are numbered 0 to 15 in the direction of propagation, and stage 15 drives stage 0 with p and n crossed. With z(i) = QA[i] xor (i mod 2) for i = 0 to 15 and z(i+16) = not z(i), the 32-bit circular word z holds one 1-to-0 boundary, and the ring's phase is the index of its last 1. The phase rises by one every stage delay, so ring A's advance in a sample is (phase(n) - phase(n-1)) mod 32. While EN is low every stage is preset with P(i) = 1 for even i, which reads as phase 15. Ring A is fed from the INN side of the transconductor and speeds up when INP rises, so CODE = advance(A) - advance(B) is positive for a positive input. QB follows the same rules.
 
@@ -87,10 +92,11 @@ Bit i of QA is 1 when stage i of ring A had its p output above its n output at t
 |---|---|
 | `xschem/` | Leaf cells: gm, vco_bias, vco_stage, sampler, clkbuf (schematic and symbol) |
 | `spice/` | Levels above the leaf cells: `ring.spice` and the macro `traphos.spice` |
-| `benches/` | ngspice testbenches and their decoding scripts. `benches/blocks/` holds the block testbenches, `benches/outside/` the runs made outside CI and the CPU yardstick, whose netlist `benches/outside/yardstick/first_cut.spice` is generated |
+| `benches/` | ngspice testbenches and their decoding scripts. `benches/encoder/` holds the encoder's Verilator bench and Icarus reset test, `benches/blocks/` the block testbenches, `benches/outside/` the runs made outside CI and the CPU yardstick, whose netlist `benches/outside/yardstick/first_cut.spice` is generated |
+| `rtl/` | The encoder, `encoder.sv` |
 | `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR and line fits |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `layout/` | `ring.tcl`, the Magic script that draws one ring, and `ring_png.py`, which draws `doc/ring_layout.png` from its GDS |
 | `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `freeze_yardstick.py` (writes the first cut's frozen netlist for the CPU yardstick from commit 94a68e1), `plot_convert.py` |
-| `tests/` | Unit tests of the measurement code and scripts, and planted faults in `tests/faults/` |
+| `tests/` | Unit tests of the measurement code and scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | Design notes and the design review table |
