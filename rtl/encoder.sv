@@ -22,9 +22,7 @@ module encoder (
   localparam int VALID_EDGE = STARTUP_SAMPLES + LATENCY;
 
   // PHASE OF ONE RING
-  // Bit i of z is q[i] xor (i mod 2) and bit i + 16 is its complement. The majority of
-  // z is complementary in the same way, so only its lower half is formed, and the
-  // boundary bits of the upper half use the complement.
+  // Bit i of z is q[i] xor (i mod 2) and bit i + 16 is its complement.
   function automatic logic [4:0] ring_phase(input logic [15:0] q);
     logic [31:0] z, m, boundary;
     logic [4:0] index;
