@@ -49,8 +49,9 @@ Findings
      - Serious
      - The power row holds the transistor macro. The encoder's power is reported
        beside it and the sum is stated in the datasheet.
-     - ``convert`` at tt gives the macro's power. The flow's power report is not
-       built yet (pending), so this finding stays open.
+     - ``convert`` at tt gives the macro's power and ``flow.encoder_power_mw`` the
+       encoder's, 6.26 mW at typical, so the part draws about 9.5 mW. The finding
+       stays open (pending: encoder_power).
    * - R4
      - The benches exceed the 30-minute CI aim.
      - Serious
@@ -91,8 +92,8 @@ Findings
      - Minor
      - QA and QB must settle within 1.0 ns, and the flow takes its input delays
        from transistor runs.
-     - Project row ``sampler_settling`` on ``convert`` at every corner. The flow is
-       not built yet (pending).
+     - Project row ``sampler_settling`` on ``convert`` at every corner. The ``flow``
+       bench takes 0.83 and 0.41 ns at slow and fast (design notes, Encoder flow).
    * - R10
      - Different time steps in the model's curves and the transistor records moved
        the gain by up to 0.8%.
@@ -135,7 +136,7 @@ Findings
      - Minor
      - Constrain QA and QB for a 0.9 ns low phase (setup) and a 0.9 ns high phase
        (hold).
-     - Flow, not built yet (pending).
+     - ``flow`` times the encoder at 45% and 55% duty at both corners.
    * - R11
      - At ss_cold the latest sampler output crosses VDD/2 1.35 ns after the sampling
        edge, so the encoder's capture edge at 55% duty can read a bit in flight.
@@ -143,8 +144,8 @@ Findings
      - Samplers settle within 1.0 ns at every corner: the master's input NMOS at 1u
        and its clocked foot at 1.5u (design notes, Open items). The flow takes the
        measured settling and hold times into its constraints.
-     - Project row ``sampler_settling`` on ``convert`` at every corner. The flow is
-       not built yet (pending).
+     - Project row ``sampler_settling`` on ``convert`` at every corner, and the
+       rows ``encoder_setup`` and ``encoder_hold`` on ``flow``.
    * - R12
      - At ss_cold the ring bias starts from zero when EN rises, because CTL is held
        below the dead zone, and start-up reads 20.8 ns.

@@ -1,0 +1,47 @@
+read_liberty $::env(FLOW_LIBERTY)
+read_db $::env(FLOW_ODB)
+read_spef $::env(FLOW_SPEF)
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+
+proc figure { name value } {
+  puts "flow_sta $name [format %.5f $value]"
+}
+
+# TIMING
+if { $::env(FLOW_MODE) == "timing" } {
+  report_checks -path_delay max -format full_clock_expanded -digits 3
+  report_checks -path_delay min -format full_clock_expanded -digits 3
+  report_check_types -max_slew -max_capacitance -max_fanout -violators
+  figure setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
+  figure hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
+
+  set samplers [get_ports {qa[*] qb[*]}]
+  report_checks -from $samplers -path_delay max -format full_clock_expanded -digits 3
+  report_checks -from $samplers -path_delay min -format full_clock_expanded -digits 3
+  figure sampler_setup [get_property [find_timing_paths -from $samplers -path_delay max] slack]
+  figure sampler_hold [get_property [find_timing_paths -from $samplers -path_delay min] slack]
+
+  set earliest 1e9
+  set latest -1e9
+  foreach pin [all_registers -clock_pins] {
+    set early [get_property $pin arrival_min_rise]
+    set late [get_property $pin arrival_max_rise]
+    set earliest [expr { min($earliest, $early) }]
+    set latest [expr { max($latest, $late) }]
+  }
+  figure insertion_min $earliest
+  figure insertion_max $latest
+  figure rule_violations [expr { [sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
+                                 + [sta::max_fanout_violation_count] }]
+}
+
+# POWER
+# The sampler outputs toggle on most cycles in range, so they get the activity of a
+# ring near its typical 0 V frequency. EN and RST_N hold still during conversion.
+if { $::env(FLOW_MODE) == "power" } {
+  set_power_activity -input -activity $::env(FLOW_ACTIVITY)
+  set_power_activity -input_ports [get_ports {en rst_n}] -activity 0
+  report_power
+  figure power_w [lindex [sta::design_power [sta::cmd_scene]] 3]
+}
