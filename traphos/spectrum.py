@@ -28,3 +28,24 @@ def sndr_db(codes, signal_bin, band_bins):
     if rest <= 0:
         return float("inf")
     return float(10 * np.log10(signal / rest))
+
+
+def harmonic_bins(signal_bin, band_bins):
+    """Bins of the signal's harmonics 2, 3, ... that fall inside bins 1..band_bins."""
+    return [k * signal_bin for k in range(2, band_bins // signal_bin + 1)]
+
+
+def snr_db(codes, signal_bin, band_bins):
+    """SNR in dB over bins 1..band_bins: the in-band harmonics count as neither signal
+    nor noise."""
+    codes = np.asarray(codes, dtype=float)
+    sndr_db(codes, signal_bin, band_bins)
+    power = np.abs(scipy.fft.rfft(codes - codes.mean())) ** 2
+    band = power[1:band_bins + 1].copy()
+    signal = band[signal_bin - 1]
+    for harmonic in harmonic_bins(signal_bin, band_bins):
+        band[harmonic - 1] = 0.0
+    rest = band.sum() - signal
+    if rest <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / rest))
