@@ -9,11 +9,13 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from traphos import fit, phases, rawfile  # noqa: E402
+from traphos import curves, fit, model, phases, rawfile  # noqa: E402
 
 LEVELS = [-0.4, -0.2, 0.0, 0.2, 0.4]
 FIRST_READ = [28e-9, 100e-9, 174e-9, 248e-9, 322e-9]
 SAMPLES = 32
+STEPS = [94e-9, 168e-9, 242e-9, 316e-9]
+MODEL_SAMPLES = 190
 
 
 def simulate(run):
@@ -33,6 +35,34 @@ def simulate(run):
     text = (run / "ngspice.log").read_text(errors="replace")
     if job.returncode != 0 or "Error" in text or not (run / "codes.raw").exists():
         raise SystemExit(f"codes: ngspice failed, see {run / 'ngspice.log'}")
+
+
+def staircase():
+    """The input of codes.sp as PWL points."""
+    points = [(0.0, LEVELS[0])]
+    for step, before, after in zip(STEPS, LEVELS, LEVELS[1:]):
+        points += [(step, before), (step + 0.1e-9, after)]
+    points.append((FIRST_READ[-1] + 100e-9, LEVELS[-1]))
+    return points
+
+
+def model_gain(run):
+    """The model's slope through its mean codes at the five levels, with ring curves
+    measured at the same levels on the transconductor and extracted rings."""
+    deck = curves.deck("Traphos codes, ring curves of the model at five DC inputs", LEVELS)
+    curves.simulate(run, "curves", deck)
+    vin, fa, fb = curves.measure(run / "curves.raw", LEVELS)
+    table = run / "curves.txt"
+    curves.write_table(table, vin, fa, fb)
+    binary = model.build(run, model.POLE_NS)
+    record = model.simulate(binary, run, "model_codes", table, MODEL_SAMPLES, pwl=staircase())
+    means = []
+    for level, first in zip(LEVELS, FIRST_READ):
+        codes = model.codes_from(record, first, SAMPLES)
+        means.append(float(codes.mean()))
+        print(f"note: model {level:+.1f} V  mean code {means[-1]:+.4f}")
+    slope, _ = fit.line(LEVELS, means)
+    return slope
 
 
 def main():
@@ -65,6 +95,13 @@ def main():
     print(f"min_rise_codes = {fit.min_rise(means):.5f}")
     print(f"offset_codes = {means[LEVELS.index(0.0)]:.5f}")
     print(f"gain_codes_per_v = {slope:.4f}")
+
+    try:
+        model_slope = model_gain(run)
+    except (curves.CurveError, model.ModelError, phases.DecodeError, rawfile.RawFileError) as error:
+        raise SystemExit(f"codes: {error}")
+    print(f"model_gain_codes_per_v = {model_slope:.4f}")
+    print(f"gain_error_pct = {fit.error_pct(model_slope, slope):.3f}")
 
 
 if __name__ == "__main__":

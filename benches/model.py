@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from traphos import curves, model, phases, rawfile, spectrum  # noqa: E402
+from traphos import curves, model, noise, phases, rawfile, spectrum  # noqa: E402
 
 SAMPLE_RATE = 500e6
 FULL_SCALE = 0.4
@@ -27,6 +27,115 @@ CONVERT_FIRST = 24.5e-9
 CONVERT_SAMPLES = 128
 CONVERT_FREQUENCY = 3.90625e6
 CONVERT_DELAY = 25e-9
+
+
+NOISE_DECK = """* Traphos model noise, transconductor, ring bias and one ring stage
+.include {header}
+.include {netlist}
+.include {root}/build/xschem/vco_bias.spice
+.include {root}/build/xschem/vco_stage.spice
+
+* SUPPLIES AND BIAS CURRENT
+vdd vdd 0 {{vdd}}
+vddh vddh 0 {{vddh}}
+vbias vbias 0 {{vddh}}
+ibias vbias ibias dc 10u
+rbias vbias ibias 10meg
+ven en 0 {{vdd}}
+
+* DIFFERENTIAL INPUT FROM ONE SOURCE, 200 OHM PER SIDE
+vcm cm 0 1.0
+vdiff d 0 dc 0 ac 1
+einp sourcep cm d 0 0.5
+einn sourcen cm d 0 -0.5
+rinp sourcep inp 200
+rinn sourcen inn 200
+
+* TRANSCONDUCTOR INTO BOTH RING BIASES
+* Each bias input current is sensed by a 0 V source and copied to a node at 1 V per A.
+xgm vddh 0 inp inn ibias ia ib ka kb gm
+vsensea ia cta 0
+vsenseb ib ctb 0
+hcopya copya 0 vsensea 1
+hcopyb copyb 0 vsenseb 1
+xbiasa vdd 0 cta ka en vbpa vbna prea preba vco_bias
+xbiasb vdd 0 ctb kb en vbpb vbnb preb prebb vco_bias
+
+* ONE STAGE AT ITS SWITCHING POINT
+* Each output feeds its own input through 1 Gohm with 1 F to ground, so the stage sits
+* where input equals output and its input is still at noise frequencies.
+xstage vdd 0 vbpa vbna sinp sinn soutp soutn prea preba vco_stage
+rfbp soutp sinp 1g
+rfbn soutn sinn 1g
+cholp sinp 0 1
+choln sinn 0 1
+
+* ngspice has no noise analysis with KLU, which the header selects.
+.options sparse
+.control
+set num_threads=1
+noise v(copya, copyb) vdiff dec 10 1k 10g
+setplot noise1
+wrdata noise_gm.txt inoise_spectrum
+noise v(vbpa) vdiff dec 10 1k 10g
+setplot noise3
+wrdata noise_vbp.txt inoise_spectrum
+noise v(vbna) vdiff dec 10 1k 10g
+setplot noise5
+wrdata noise_vbn.txt inoise_spectrum
+noise v(soutp) vdiff dec 10 1k 10g
+setplot noise7
+wrdata noise_stage.txt onoise_spectrum
+rusage time
+.endc
+.end
+"""
+NOISE_ROWS = WARM_UP + RECORD + 2
+BAND = 15.6e6
+
+
+def noise_terms(run, vdd, frequency):
+    """Noise rows for the model from the .noise runs, and the estimates they carry.
+
+    The transconductor's differential noise enters both rings as input. Each ring's
+    bias adds its own input-referred noise, the larger of its VBP and VBN paths with
+    the transconductor's share taken out. One stage's output noise at its switching
+    point, over its slew of about 16 VDD f, gives the jitter of each transition, and
+    the 32 f / fs transitions of a sample add up as a random walk of the phase.
+    """
+    deck = NOISE_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    curves.simulate(run, "noise", deck)
+    gm_f, gm_density = noise.read_density(run / "noise_gm.txt")
+    vbp_f, vbp_density = noise.read_density(run / "noise_vbp.txt")
+    vbn_f, vbn_density = noise.read_density(run / "noise_vbn.txt")
+    stage_f, stage_density = noise.read_density(run / "noise_stage.txt")
+    if not (np.array_equal(gm_f, vbp_f) and np.array_equal(gm_f, vbn_f)):
+        raise noise.NoiseError("the .noise runs have different frequency points")
+    bias_density = np.sqrt(np.maximum(np.maximum(vbp_density, vbn_density) ** 2 - gm_density ** 2, 0))
+
+    stage_rms = noise.band_rms(stage_f, stage_density, stage_f[0], stage_f[-1])
+    transition_jitter = stage_rms / (16 * vdd * frequency)
+    sample_jitter = np.sqrt(32 * frequency / SAMPLE_RATE) * transition_jitter * frequency
+
+    rows = np.column_stack([
+        noise.shaped(gm_f, gm_density, NOISE_ROWS, SAMPLE_RATE, np.random.default_rng(11)),
+        noise.shaped(gm_f, bias_density, NOISE_ROWS, SAMPLE_RATE, np.random.default_rng(12)),
+        noise.shaped(gm_f, bias_density, NOISE_ROWS, SAMPLE_RATE, np.random.default_rng(13)),
+        sample_jitter * np.random.default_rng(14).standard_normal(NOISE_ROWS),
+        sample_jitter * np.random.default_rng(15).standard_normal(NOISE_ROWS),
+    ])
+    path = run / "noise_rows.txt"
+    with open(path, "w") as handle:
+        handle.write(f"{NOISE_ROWS}\n")
+        np.savetxt(handle, rows, fmt="%.6e")
+
+    low = SAMPLE_RATE / RECORD
+    print("note: the noise figures below are estimates from .noise with flicker, and snr_db, sndr_db and convert_sndr_db carry them")
+    print(f"noise_estimate_gm_uv = {noise.band_rms(gm_f, gm_density, low, BAND) * 1e6:.3f}")
+    print(f"noise_estimate_bias_uv = {noise.band_rms(gm_f, bias_density, low, BAND) * 1e6:.3f}")
+    print(f"noise_estimate_stage_mv = {stage_rms * 1e3:.4f}")
+    print(f"noise_estimate_jitter_fs = {transition_jitter * 1e15:.3f}")
+    return path
 
 
 def tone_codes(binary, run, name, dbfs, table, noise):
@@ -50,23 +159,31 @@ def main():
         print(f"note: curve {level:+.1f} V  ring A {a / 1e6:.2f} MHz  ring B {b / 1e6:.2f} MHz")
 
     # MODEL
-    pole_ns = 3.0
-    binary = model.build(run, pole_ns)
-    noise = None
+    binary = model.build(run, model.POLE_NS)
+    middle = float(np.interp(0.0, vin, (fa + fb) / 2))
+    rows = noise_terms(run, float(os.environ["SIGNOFF_VDD"]), middle)
 
-    codes = tone_codes(binary, run, "tone_1dbfs", -1.0, table, noise)
-    print(f"snr_db = {spectrum.snr_db(codes, TONE_BIN, BAND_BINS):.3f}")
-    codes = tone_codes(binary, run, "tone_6dbfs", -6.0, table, noise)
-    print(f"sndr_db = {spectrum.sndr_db(codes, TONE_BIN, BAND_BINS):.3f}")
-
-    amplitude = FULL_SCALE * 10 ** (-6 / 20)
-    record = model.simulate(binary, run, "convert", table, 200, tone=(0.2, CONVERT_FREQUENCY, CONVERT_DELAY), noise=noise)
-    codes = model.codes_from(record, CONVERT_FIRST, CONVERT_SAMPLES)
-    print(f"convert_sndr_db = {spectrum.sndr_db(codes, 1, 4):.3f}")
+    # FIGURES WITH AND WITHOUT NOISE
+    for noisy in (False, True):
+        rows_used = rows if noisy else None
+        suffix = "" if noisy else "_noiseless"
+        codes = tone_codes(binary, run, "tone_1dbfs" + suffix, -1.0, table, rows_used)
+        snr = spectrum.snr_db(codes, TONE_BIN, BAND_BINS)
+        codes = tone_codes(binary, run, "tone_6dbfs" + suffix, -6.0, table, rows_used)
+        sndr = spectrum.sndr_db(codes, TONE_BIN, BAND_BINS)
+        record = model.simulate(binary, run, "convert" + suffix, table, 200, tone=(0.2, CONVERT_FREQUENCY, CONVERT_DELAY), noise=rows_used)
+        codes = model.codes_from(record, CONVERT_FIRST, CONVERT_SAMPLES)
+        convert_sndr = spectrum.sndr_db(codes, 1, 4)
+        if noisy:
+            print(f"snr_db = {snr:.3f}")
+            print(f"sndr_db = {sndr:.3f}")
+            print(f"convert_sndr_db = {convert_sndr:.3f}")
+        else:
+            print(f"note: without noise, snr {snr:.3f} dB, sndr {sndr:.3f} dB, convert sndr {convert_sndr:.3f} dB")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (curves.CurveError, model.ModelError, phases.DecodeError, rawfile.RawFileError, spectrum.SpectrumError) as error:
+    except (curves.CurveError, model.ModelError, phases.DecodeError, rawfile.RawFileError, spectrum.SpectrumError, noise.NoiseError) as error:
         raise SystemExit(f"model: {error}")

@@ -36,3 +36,12 @@ def min_rise(values):
     if values.size < 2:
         raise FitError("need two or more values")
     return float(np.min(np.diff(values)))
+
+
+def error_pct(value, reference):
+    """Signed departure of value from reference, in percent of reference."""
+    value = float(value)
+    reference = float(reference)
+    if not (np.isfinite(value) and np.isfinite(reference)) or reference == 0:
+        raise FitError("need a finite value and a finite, non-zero reference")
+    return 100 * (value / reference - 1)

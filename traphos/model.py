@@ -6,6 +6,9 @@ import numpy as np
 from traphos import phases
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+# Time constant of the ring bias pole. A ring that a step speeds up from low current
+# settles over about 10 ns (design notes, Design failures, Ring), about three time constants.
+POLE_NS = 3.3
 SOURCES = [ROOT / "model" / "traphos_model.sv", ROOT / "model" / "model_bench.sv"]
 
 

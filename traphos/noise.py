@@ -1,0 +1,44 @@
+import numpy as np
+import scipy.fft
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def read_density(path):
+    """Frequency (Hz) and noise density (per root Hz) from ngspice wrdata columns."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from error
+    if table.shape[1] < 2 or table.shape[0] < 2:
+        raise NoiseError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    frequency, density = table[:, 0], np.abs(table[:, 1])
+    if not (np.all(np.isfinite(table[:, :2])) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+        raise NoiseError(f"{path}: frequencies must be positive and rising, and every value finite")
+    return frequency, density
+
+
+def band_rms(frequency, density, low, high):
+    """RMS over [low, high] of a density given at log-spaced points, interpolated in log-log."""
+    grid = np.geomspace(low, high, 2000)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def shaped(frequency, density, count, rate, rng):
+    """count samples at rate whose one-sided density follows the given points.
+
+    Below the first point and above the last the end values hold, and DC is left out.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size != density.size or frequency.size < 2 or np.any(density < 0):
+        raise NoiseError("need two or more points of non-negative density")
+    bins = scipy.fft.rfftfreq(count, 1 / rate)
+    power = np.zeros(bins.size)
+    inside = bins > 0
+    power[inside] = np.exp(np.interp(np.log(bins[inside]), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    white = scipy.fft.rfft(rng.standard_normal(count))
+    return scipy.fft.irfft(white * np.sqrt(power * rate / 2), count)
