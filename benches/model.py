@@ -100,8 +100,9 @@ def noise_terms(run, vdd, frequency):
     The transconductor's differential noise enters both rings as input. Each ring's
     bias adds its own input-referred noise, the larger of its VBP and VBN paths with
     the transconductor's share taken out. One stage's output noise at its switching
-    point, over its slew of about 16 VDD f, gives the jitter of each transition, and
-    the 32 f / fs transitions of a sample add up as a random walk of the phase.
+    point gives the jitter of each transition, and the transitions of a sample add up
+    as a random walk of the phase. The stage's bias comes from ring A's bias, so its
+    noise also holds the bias noise once more.
     """
     deck = NOISE_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
     curves.simulate(run, "noise", deck)
@@ -111,11 +112,9 @@ def noise_terms(run, vdd, frequency):
     stage_f, stage_density = noise.read_density(run / "noise_stage.txt")
     if not (np.array_equal(gm_f, vbp_f) and np.array_equal(gm_f, vbn_f)):
         raise noise.NoiseError("the .noise runs have different frequency points")
-    bias_density = np.sqrt(np.maximum(np.maximum(vbp_density, vbn_density) ** 2 - gm_density ** 2, 0))
-
+    bias_density = noise.own_density(vbp_density, vbn_density, gm_density)
     stage_rms = noise.band_rms(stage_f, stage_density, stage_f[0], stage_f[-1])
-    transition_jitter = stage_rms / (16 * vdd * frequency)
-    sample_jitter = np.sqrt(32 * frequency / SAMPLE_RATE) * transition_jitter * frequency
+    transition_jitter, sample_jitter = noise.ring_jitter(stage_rms, vdd, frequency, SAMPLE_RATE)
 
     rows = np.column_stack([
         noise.shaped(gm_f, gm_density, NOISE_ROWS, SAMPLE_RATE, np.random.default_rng(11)),

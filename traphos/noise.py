@@ -42,3 +42,23 @@ def shaped(frequency, density, count, rate, rng):
     power[inside] = np.exp(np.interp(np.log(bins[inside]), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
     white = scipy.fft.rfft(rng.standard_normal(count))
     return scipy.fft.irfft(white * np.sqrt(power * rate / 2), count)
+
+
+def own_density(first, second, shared):
+    """The larger of two paths' densities with a shared part taken out in power."""
+    first, second, shared = (np.asarray(values, dtype=float) for values in (first, second, shared))
+    if not (first.shape == second.shape == shared.shape):
+        raise NoiseError("densities of different lengths")
+    return np.sqrt(np.maximum(np.maximum(first, second) ** 2 - shared ** 2, 0))
+
+
+def ring_jitter(stage_rms, vdd, frequency, rate):
+    """Jitter of one transition (s) and the ring's phase noise over one sample (cycles).
+
+    A stage's output slews at about 16 VDD f, and 32 f / rate transitions of
+    independent jitter fall in one sample.
+    """
+    if not (stage_rms >= 0 and vdd > 0 and frequency > 0 and rate > 0):
+        raise NoiseError("need a non-negative noise voltage and positive supply, frequency and rate")
+    transition = stage_rms / (16 * vdd * frequency)
+    return transition, float(np.sqrt(32 * frequency / rate) * transition * frequency)

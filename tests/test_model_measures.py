@@ -1,0 +1,165 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from traphos import curves, fit, model, noise, phases, spectrum
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+N = 1024
+
+
+def tone(amplitude, harmonic):
+    return amplitude * np.sin(2 * np.pi * harmonic * np.arange(N) / N)
+
+
+# SNR
+
+def test_snr_known_answer_leaves_harmonics_out():
+    record = tone(8.0, 7) + tone(0.8, 14) + tone(0.008, 30)
+    assert spectrum.snr_db(record, 7, 100) == pytest.approx(60.0, abs=1e-6)
+    assert spectrum.sndr_db(record, 7, 100) == pytest.approx(20 * np.log10(8.0 / np.hypot(0.8, 0.008)), abs=1e-6)
+
+
+def test_snr_factor_of_two_in_noise():
+    base = spectrum.snr_db(tone(8.0, 7) + tone(0.008, 30), 7, 100)
+    double = spectrum.snr_db(tone(8.0, 7) + tone(0.016, 30), 7, 100)
+    assert base - double == pytest.approx(20 * np.log10(2), abs=1e-6)
+
+
+def test_snr_counts_a_tone_off_the_harmonics():
+    # bin 15 is next to the second harmonic, so it is noise
+    assert spectrum.snr_db(tone(8.0, 7) + tone(0.8, 15), 7, 100) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_harmonic_bins():
+    assert spectrum.harmonic_bins(127, 511) == [254, 381, 508]
+    assert spectrum.harmonic_bins(1, 4) == [2, 3, 4]
+
+
+@pytest.mark.parametrize("record", [np.zeros(5), np.full(N, np.nan)])
+def test_snr_bad_records_fail(record):
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.snr_db(record, 7, 100)
+
+
+# GAIN ERROR
+
+@pytest.mark.parametrize("value, reference, expected", [(103, 100, 3.0), (100, 103, -2.9126), (2, 1, 100.0), (-26, 26, -200.0)])
+def test_error_pct_keeps_its_sign(value, reference, expected):
+    assert fit.error_pct(value, reference) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("value, reference", [(1, 0), (np.nan, 1), (1, np.inf)])
+def test_error_pct_refuses_bad_input(value, reference):
+    with pytest.raises(fit.FitError):
+        fit.error_pct(value, reference)
+
+
+# NOISE
+
+def test_white_noise_variance():
+    samples = noise.shaped([1e3, 1e9], [2e-8, 2e-8], 1 << 16, 500e6, np.random.default_rng(1))
+    assert samples.std() == pytest.approx(2e-8 * np.sqrt(250e6), rel=0.02)
+
+
+def test_twice_the_density_is_twice_the_noise():
+    one = noise.shaped([1e3, 1e9], [1e-8, 1e-8], 4096, 500e6, np.random.default_rng(3))
+    two = noise.shaped([1e3, 1e9], [2e-8, 2e-8], 4096, 500e6, np.random.default_rng(3))
+    assert np.allclose(two, 2 * one)
+
+
+def test_band_rms_known_answer():
+    assert noise.band_rms([1e3, 1e9], [1e-8, 1e-8], 1e6, 101e6) == pytest.approx(1e-4, rel=1e-3)
+    # flicker with a 1/f power density holds equal power in every decade
+    frequency = np.geomspace(1e3, 1e9, 61)
+    density = 1e-6 / np.sqrt(frequency)
+    assert noise.band_rms(frequency, density, 1e4, 1e6) == pytest.approx(1e-6 * np.sqrt(2 * np.log(10)), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [([3.0, 1.0], [1.0, 5.0]), ([1.0, 5.0], [3.0, 1.0])])
+def test_own_density_takes_the_larger_path_in_both_orders(first, second):
+    assert noise.own_density(first, second, [0.0, 4.0]) == pytest.approx([3.0, 3.0])
+
+
+def test_own_density_never_goes_negative():
+    assert noise.own_density([1.0], [0.5], [2.0]) == pytest.approx([0.0])
+
+
+def test_ring_jitter_known_answer():
+    transition, sample = noise.ring_jitter(1.92e-3, 1.2, 250e6, 500e6)
+    assert transition == pytest.approx(4e-13)
+    assert sample == pytest.approx(4 * 4e-13 * 250e6)
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_short_row.txt", "missing.txt"])
+def test_bad_density_files_fail(name):
+    with pytest.raises(noise.NoiseError):
+        noise.read_density(CASES / name)
+
+
+# CURVES
+
+def test_staircase_points():
+    points = curves.staircase([-0.4, 0.0, 0.4], first=20e-9, segment=10e-9)
+    expected = [(0.0, -0.4), (30e-9, -0.4), (30.1e-9, 0.0), (40e-9, 0.0), (40.1e-9, 0.4), (50e-9, 0.4)]
+    assert np.allclose(np.array(points), np.array(expected), rtol=0, atol=1e-15)
+
+
+def test_table_is_sorted_and_read_back(tmp_path):
+    curves.write_table(tmp_path / "curves.txt", [0.4, -0.4, 0.0], [3e8, 1e8, 2e8], [1e8, 3e8, 2e8])
+    vin, fa, fb = curves.read_table(tmp_path / "curves.txt")
+    assert list(vin) == [-0.4, 0.0, 0.4]
+    assert list(fa) == [1e8, 2e8, 3e8]
+    assert list(fb) == [3e8, 2e8, 1e8]
+
+
+@pytest.mark.parametrize("name", ["curves_unsorted.txt", "missing.txt", "noise_short_row.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(curves.CurveError):
+        curves.read_table(CASES / name)
+
+
+# MODEL RECORD
+
+def record_of(phases_a, phases_b, codes=None):
+    def word(position):
+        return int(sum(bit << i for i, bit in enumerate(phases.word_for_phase(position))))
+
+    times = 1e-9 + 2e-9 * np.arange(len(phases_a))
+    if codes is None:
+        codes = np.concatenate([[0], phases.output_codes(phases_a, phases_b)])
+    return times, np.array([word(p) for p in phases_a]), np.array([word(p) for p in phases_b]), np.array(codes)
+
+
+def test_codes_from_decodes_with_wraps():
+    record = record_of([15, 30, 13, 28], [15, 18, 21, 24])
+    # ring A advances 15 each sample across the wrap, ring B 3
+    assert list(model.codes_from(record, 2e-9, 2)) == [12, 12]
+    assert list(model.codes_from(record, 0.0, 3)) == [12, 12, 12]
+
+
+def test_codes_from_swapped_rings_reverse_the_sign():
+    record = record_of([15, 18, 21, 24], [15, 30, 13, 28])
+    assert list(model.codes_from(record, 0.0, 3)) == [-12, -12, -12]
+
+
+def test_codes_from_refuses_a_model_code_that_disagrees():
+    with pytest.raises(model.ModelError):
+        model.codes_from(record_of([15, 30, 13], [15, 18, 21], codes=[0, 12, 11]), 0.0, 2)
+
+
+def test_codes_from_refuses_a_short_record():
+    with pytest.raises(model.ModelError):
+        model.codes_from(record_of([15, 30, 13], [15, 18, 21]), 0.0, 3)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(model.ModelError):
+        model.read_record(CASES / "model_garbled.txt", 2)
+
+
+def test_record_with_rows_missing_fails(tmp_path):
+    (tmp_path / "record.txt").write_text("1.000000e-09 5555 5555 0\n")
+    with pytest.raises(model.ModelError):
+        model.read_record(tmp_path / "record.txt", 2)
