@@ -15,7 +15,7 @@ LEVELS = [-0.4, -0.2, 0.0, 0.2, 0.4]
 FIRST_READ = [28e-9, 100e-9, 174e-9, 248e-9, 322e-9]
 SAMPLES = 32
 STEPS = [94e-9, 168e-9, 242e-9, 316e-9]
-MODEL_SAMPLES = 190
+MODEL_SAMPLES = 200
 
 
 def simulate(run):
