@@ -159,7 +159,8 @@ def main():
 
     # MODEL
     binary = model.build(run, model.POLE_NS)
-    middle = float(np.interp(0.0, vin, (fa + fb) / 2))
+    levels_sorted, fa_sorted, fb_sorted = curves.read_table(table)
+    middle = float(np.interp(0.0, levels_sorted, (fa_sorted + fb_sorted) / 2))
     rows = noise_terms(run, float(os.environ["SIGNOFF_VDD"]), middle)
 
     # FIGURES WITH AND WITHOUT NOISE
