@@ -30,14 +30,19 @@ Every figure here comes from the CI run of commit a69425c (`.ci/run` in a clean 
 | startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met |
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.5 | 38.0 | 38.8 | met, with 0.03 dB to spare at ss_cold (a 128-sample record is a draw on the start state, design notes, Open items) |
 | power | convert.power_mw | 3.2 mW max | 3.19 | | | met at tt, where it is specified, with 0.01 mW to spare |
-| snr, sndr, sndr_stretch | model | 49, 38, 45 dB | | | | pending, no model yet |
-| gain_agreement | codes.gain_error_pct | 3% max | | | | pending, no model yet |
+| snr | model.snr_db, an estimate with noise | 49 dB min | 51.3 | 48.9 | 52.0 | missed at ss_cold (pending: traphos:spec:snr) |
+| sndr | model.sndr_db, an estimate with noise | 38 dB min | 42.5 | 39.1 | 41.3 | met |
+| sndr_stretch | model.sndr_db | 45 dB min | 42.5 | 39.1 | 41.3 | stretch, missed (pending: sndr_stretch) |
+| gain_agreement | codes.gain_error_pct | 3% max | -1.40 | | | met at tt, not yet run at ss_cold and ff_hot (pending) |
 | encoder rows | encoder, reset, flow | | | | | pending, no encoder yet |
+
+The model rows come from outside runs of `signoff sim` on the sources of the model bench, not from a CI run (design notes, Real-number model).
 
 Rows of the project's own configuration:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
+| gain_agreement_low | codes.gain_error_pct | -3% min | -1.40 | | | met at tt, not yet run at ss_cold and ff_hot |
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
 | ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met |
@@ -88,7 +93,8 @@ Bit i of QA is 1 when stage i of ring A had its p output above its n output at t
 | `xschem/` | Leaf cells: gm, vco_bias, vco_stage, sampler, clkbuf (schematic and symbol) |
 | `spice/` | Levels above the leaf cells: `ring.spice` and the macro `traphos.spice` |
 | `benches/` | ngspice testbenches and their decoding scripts. `benches/blocks/` holds the block testbenches, `benches/outside/` the runs made outside CI and the CPU yardstick, whose netlist `benches/outside/yardstick/first_cut.spice` is generated |
-| `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR and line fits |
+| `model/` | The real-number SystemVerilog model and its Verilator bench |
+| `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR, SNR and line fits, ring curves, noise rows and the model runner |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `layout/` | `ring.tcl`, the Magic script that draws one ring, and `ring_png.py`, which draws `doc/ring_layout.png` from its GDS |
 | `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `freeze_yardstick.py` (writes the first cut's frozen netlist for the CPU yardstick from commit 94a68e1), `plot_convert.py` |
