@@ -64,7 +64,7 @@ The main curves of a tt record are below (`scripts/plot_convert.py`, from the CI
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command installed on the design machine, and reads its verdict from the last line: only SIGNOFF PASS is signed off. It also uses ngspice, xschem, Magic (the ring's layout script), KLayout's Python module (`$PYTHON_EXE`, for the layout picture) and the IHP SG13G2 PDK under `$PDK_ROOT`, GNU time (`/usr/bin/time`, for the CPU account), and Python 3 with numpy, scipy and pytest. `make convert` and `make test` check numpy and scipy before they simulate and install them with pip if they are missing; `.ci/run` also installs pytest and GNU time.
+The project needs `signoff`, the sign-off command installed on the design machine, and reads its verdict from the last line: only SIGNOFF PASS is signed off. It also uses ngspice, Verilator (the real-number model), xschem, Magic (the ring's layout script), KLayout's Python module (`$PYTHON_EXE`, for the layout picture) and the IHP SG13G2 PDK under `$PDK_ROOT`, GNU time (`/usr/bin/time`, for the CPU account), and Python 3 with numpy, scipy and pytest. `make convert` and `make test` check numpy and scipy before they simulate and install them with pip if they are missing; `.ci/run` also installs pytest and GNU time.
 
 | Command | What it does |
 |---|---|
