@@ -102,7 +102,7 @@ Findings
      - Minor
      - The same 10 ps step in both, and the gain from the slope through five levels.
      - Every macro bench takes its step from ``benches/step.spice`` (17.5 ps), which the
-       model's curves will use too. The model is not built yet (pending).
+       model's curves in ``model`` and ``codes`` use too (``traphos/curves.py``).
    * - C1
      - A starved ring at 45 MHz advances 2.88 codes, which the encoder reads as 3 in
        most samples, so OVR stays low in a deep overload.
@@ -180,7 +180,9 @@ Findings
      - ``codes`` and ``tune`` print the gain at every corner (README, Results), and
        ``tune`` ran at the crossings outside CI (design notes, Conversion gain). The
        target is missed at ss_cold and at slow and hot (pending: conversion_gain).
-       The noise runs come with the model (pending).
+       ``model`` runs .noise of the transconductor, of vco_bias to VBP and VBN and of
+       one stage at its switching point, with flicker, at every corner, and its SNR
+       carries that estimate (design notes, Real-number model).
    * - R15
      - ``tune`` loaded the rings with static sampler inputs at 5 ps and read 2.2 to
        2.6% more gain than ``codes``, which uses up the model's 3% agreement.
@@ -188,7 +190,7 @@ Findings
      - The rings' loads are the samplers' input halves with their clock running
        through kit buffers, at the same step as ``codes``.
      - ``tune``, ``overload``, ``startup`` and the ring bench use the clocked loads.
-       ``gain_agreement`` comes with the model (pending).
+       ``codes`` prints ``gain_error_pct`` at every corner (row gain_agreement).
    * - R16
      - The starved-ring overload figures were read 3 to 11 ns after a step from a
        fast ring, while the bias was still decaying.
@@ -273,8 +275,8 @@ Findings
        bias three times so that the bias branches cost less power. Four attempts are
        recorded; the gain at ss_cold reaches 18.7 codes/V, short of 22.
      - ``tune`` and ``codes`` at every corner, and ``tune`` at the crossings outside
-       CI (design notes, Conversion gain). Pending: conversion_gain. The model's SNR is
-       pending with the model.
+       CI (design notes, Conversion gain). Pending: conversion_gain. ``model.snr_db``
+       at ss_cold misses 49 dB (pending: snr).
    * - R21
      - Each sampler output is a node of the slave latch, and a 30 fF route to the
        encoder would push its settling past 1.0 ns at ss_cold.
@@ -300,7 +302,8 @@ Findings
      - Serious
      - The distribution is stated beside the row in the design notes. The row and its
        record stay as they are, and the model will convert the same record.
-     - ``convert`` at every corner. The model's figure beside it is pending.
+     - ``convert`` at every corner, and ``model.convert_sndr_db`` beside it under the
+       project's goal of 3 dB either way, which ss_cold misses (pending: goals).
    * - R24
      - The CPU yardstick simulated the present macro, so the account read about 9%
        low as the design grew.

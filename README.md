@@ -17,7 +17,7 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit a69425c (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF FAIL on one project row, `sampler_settling` at ss_cold, which has since been listed as pending; no circuit changed after it. A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit be609f0 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23, rc=0), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for traphos, every failure being on the pending list, and all four planted faults were caught. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -33,16 +33,20 @@ Every figure here comes from the CI run of commit a69425c (`.ci/run` in a clean 
 | snr | model.snr_db, an estimate with noise | 49 dB min | 51.3 | 48.9 | 52.0 | missed at ss_cold (pending: traphos:spec:snr) |
 | sndr | model.sndr_db, an estimate with noise | 38 dB min | 42.5 | 39.1 | 41.3 | met |
 | sndr_stretch | model.sndr_db | 45 dB min | 42.5 | 39.1 | 41.3 | stretch, missed (pending: sndr_stretch) |
-| gain_agreement | codes.gain_error_pct | 3% max | -1.40 | | | met at tt, not yet run at ss_cold and ff_hot (pending) |
-| encoder rows | encoder, reset, flow | | | | | pending, no encoder yet |
+| gain_agreement | codes.gain_error_pct | 3% max | -1.40 | -1.82 | -1.89 | met |
+| encoder_bench | encoder.failures | 0 | 0 | | | met (the RTL has no corner) |
+| encoder_reset | reset.unknown_outputs | 0 | 0 | | | met |
+| encoder_routing | flow.route_violations | 0 | 0 | | | met |
+| encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.175, 0.118 | | | met |
 
-The model rows come from outside runs of `signoff sim` on the sources of the model bench, not from a CI run (design notes, Real-number model).
+The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 6.70 mW from the flow (vectorless), against a budget of 1.2 mW (pending: encoder_power). The model converts convert's record too and reads 48.4, 34.1 and 37.8 dB at tt, ss_cold and ff_hot; the project's goal on the difference could not be evaluated in that run (pending: traphos:goals).
 
 Rows of the project's own configuration:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| gain_agreement_low | codes.gain_error_pct | -3% min | -1.40 | | | met at tt, not yet run at ss_cold and ff_hot |
+| gain_agreement_low | codes.gain_error_pct | -3% min | -1.40 | -1.82 | -1.89 | met |
+| encoder_replay | encoder.replay_mismatches | 0 | 0 | | | met |
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
 | ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met |
@@ -53,11 +57,11 @@ Rows of the project's own configuration:
 
 Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.6 codes/V at slow and hot and at fast and cold (outside runs on the sources of 6d2a454, extracted ring; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each (R21).
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 13,125 CPU s in the CI run of c13f0a4, 123.4 runs of the frozen first-cut yardstick (time20 took 106 s), against a budget of 167 (design notes, CPU account). That run gave every figure above again, with traphos SIGNOFF OPEN and rc=0. The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 15,190 CPU s in the same CI run, 151.9 runs of the frozen first-cut yardstick (time20 took 100 s), against a budget of 167 (design notes, CPU account). The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 
-The main curves of a tt record are below (`scripts/plot_convert.py`, from `convert` at tt on the sources of 6d2a454, outside CI, whose circuits are those of the CI run of c13f0a4; it read 45.53 dB). The datasheet is `doc/datasheet.md`.
+The main curves of a tt record are below (`scripts/plot_convert.py`, from `convert` at tt on the sources of 6d2a454, outside CI, whose circuits are those of the CI run of be609f0; it read 45.53 dB, as that run did). The datasheet is `doc/datasheet.md`.
 
 ![convert at tt](doc/convert_record.png)
 

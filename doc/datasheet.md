@@ -48,7 +48,7 @@ The three sign-off corners are tt (typical, 1.2 V, 3.3 V, 27 C), ss_cold (slow, 
 
 ## Results
 
-Every figure comes from the CI run of commit c13f0a4 (`.ci/run` in a clean clone, 8 cores), whose circuits are those of this release. The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model gives it; the model is not built yet.
+Every figure comes from the CI run of commit be609f0 (`.ci/run` in a clean clone, 8 cores). The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -69,9 +69,10 @@ Every figure comes from the CI run of commit c13f0a4 (`.ci/run` in a clean clone
 | Encoder bench failures, every phase, wrap, bubble, overload, EN and reset case | RTL | 0 | 0 | | |
 | Encoder unknown outputs after reset | RTL | 0 | 0 | | |
 | Route violations, setup and hold slack at slow and fast, 5% derate (ns) | routed encoder | 0, 0 min, 0 min | 0, 0.175, 0.118 | | |
-| SNR at -1 dBFS in 15.6 MHz (dB) | model | 49 min | pending | pending | pending |
-| SNDR at -6 dBFS in 15.6 MHz (dB) | model | 38 min, 45 stretch | pending | pending | pending |
-| Gain agreement, model against transistors (%) | model | 3 max | pending | pending | pending |
+| SNR at -1 dBFS in 15.6 MHz (dB), estimate with noise | model | 49 min | 51.3 | 48.9 | 52.0 |
+| SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 42.5 | 39.1 | 41.3 |
+| Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -1.40 | -1.82 | -1.89 |
+| SNDR of the convert record in the model (dB) | model | | 48.4 | 34.1 | 37.8 |
 
 The 128-sample SNDR record is a draw on the rings' start state, so its ss_cold figure stands only 0.03 dB above the row. At ss_cold one sampler output settled 1.65 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
 
@@ -89,7 +90,7 @@ A 128-sample record of a -6 dBFS sine at fs/128 and its spectrum (`scripts/plot_
 
 One ring as drawn by `layout/ring.tcl` (vco_bias with its common-centroid starve mirrors and 16 vco_stage cells), 14,930 um2.
 
-The model's spectrum at -1 dBFS and the noise estimate come with the model and are pending.
+The model's spectrum at -1 dBFS has no plot yet. The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.5, 53.2 and 57.7 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 4 to 6 dB, mostly the ring bias's flicker noise (design notes, Real-number model).
 
 ## Power
 
@@ -123,7 +124,10 @@ The design starts from the standard-cell VCO converter with a back-gate VCO and 
 
 These stand in `signoff/pending` with their reasons:
 
-- The real-number model and every figure that it gives (SNR, SNDR, gain agreement, noise estimate), and its planted fault.
+- The model's SNR at ss_cold, 48.9 dB against 49 dB, an estimate that carries the noise.
+- The 45 dB stretch SNDR, which the model misses at every corner (39.1 to 42.5 dB).
+- The comparison of the model's convert record with the transistors', which the sign-off run could not evaluate.
+- A plot of the model's spectrum.
 - The encoder's power of 6.70 mW against a budget of 1.2 mW.
 - Sampler settling at ss_cold (1.65 ns against 1.0 ns), a draw on metastability with three attempts recorded.
 - Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
