@@ -100,8 +100,8 @@ The model's spectrum at -1 dBFS has no plot yet. The noise estimate, from .noise
 | Two rings | 1.32 | extracted ring |
 | 32 samplers with their 30 fF output routes | 0.83 | schematic |
 | Clock buffer | 0.64 | schematic |
-| Macro, during conversion | 3.19 (limit 3.2) | `convert` at tt, CI run of c13f0a4 |
-| Encoder, vectorless estimate | 6.70 | flow power report at the typical Liberty, QA and QB toggling on 0.75 of the cycles |
+| Macro, during conversion | 3.19 (limit 3.2) | `convert` at tt, extracted ring, CI run of be609f0 |
+| Encoder, vectorless estimate | 6.70 | routed encoder, flow power report in the CI run of be609f0 at the typical Liberty, QA and QB toggling on 0.75 of the cycles |
 | Macro and encoder | 9.9 | sum of the two rows above |
 
 The split by block comes from the zero-input power run (`benches/outside/power.sp` with one current meter per block, outside CI on the sources of 6d2a454), which reads 3.21 mW in all. The encoder's power is five times its budget of 1.2 mW, because its flip-flops draw about 25 fJ on every clock edge, and it stands open.
