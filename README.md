@@ -107,6 +107,6 @@ Bit i of QA is 1 when stage i of ring A had its p output above its n output at t
 | `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR, SNR and line fits, ring curves, noise rows and the model runner |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `layout/` | `ring.tcl`, the Magic script that draws one ring, and `ring_png.py`, which draws `doc/ring_layout.png` from its GDS |
-| `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `freeze_yardstick.py` (writes the first cut's frozen netlist for the CPU yardstick from commit 94a68e1), `plot_convert.py` and `plot_tune.py` (the datasheet's curves) |
+| `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `freeze_yardstick.py` (writes the first cut's frozen netlist for the CPU yardstick from commit 94a68e1), `plot_convert.py`, `plot_tune.py` and `plot_spectrum.py` (the datasheet's curves) |
 | `tests/` | Unit tests of the measurement code and scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design notes and the design review table |
