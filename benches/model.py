@@ -29,6 +29,13 @@ CONVERT_FREQUENCY = 3.90625e6
 CONVERT_DELAY = 25e-9
 
 
+# START STATE
+# The transistor rings leave their preset and settle into the fundamental mode some
+# 15 ns after EN rises, so the model takes their phases from a short run of convert's
+# own deck and is set to them 0.99 ns before the first sampling edge.
+START_SET = 24.01e-9
+START_STOP = 26.6e-9
+
 NOISE_DECK = """* Traphos model noise, transconductor, ring bias and one ring stage
 .include {header}
 .include {netlist}
@@ -63,8 +70,14 @@ xbiasb vdd 0 ctb kb en vbpb vbnb preb prebb vco_bias
 
 * ONE STAGE AT ITS SWITCHING POINT
 * Each output feeds its own input through 1 Gohm with 1 F to ground, so the stage sits
-* where input equals output and its input is still at noise frequencies.
-xstage vdd 0 vbpa vbna sinp sinn soutp soutn prea preba vco_stage
+* where input equals output and its input is still at noise frequencies. Its bias comes
+* from ring A's bias through the same filter, so that the bias noise, which the bias
+* rows already carry, is not counted again in the jitter.
+rfiltp vbpa vbps 1g
+cfiltp vbps 0 1
+rfiltn vbna vbns 1g
+cfiltn vbns 0 1
+xstage vdd 0 vbps vbns sinp sinn soutp soutn prea preba vco_stage
 rfbp soutp sinp 1g
 rfbn soutn sinn 1g
 cholp sinp 0 1
@@ -101,8 +114,8 @@ def noise_terms(run, vdd, frequency):
     bias adds its own input-referred noise, the larger of its VBP and VBN paths with
     the transconductor's share taken out. One stage's output noise at its switching
     point gives the jitter of each transition, and the transitions of a sample add up
-    as a random walk of the phase. The stage's bias comes from ring A's bias, so its
-    noise also holds the bias noise once more.
+    as a random walk of the phase. The stage's bias is filtered, so its noise is the
+    stage's own.
     """
     deck = NOISE_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
     curves.simulate(run, "noise", deck)
@@ -129,12 +142,71 @@ def noise_terms(run, vdd, frequency):
         np.savetxt(handle, rows, fmt="%.6e")
 
     low = SAMPLE_RATE / RECORD
-    print("note: the noise figures below are estimates from .noise with flicker, and snr_db, sndr_db and convert_sndr_db carry them")
+    print("note: the noise figures below are estimates from .noise with flicker, and snr_db and sndr_db carry them")
     print(f"noise_estimate_gm_uv = {noise.band_rms(gm_f, gm_density, low, BAND) * 1e6:.3f}")
     print(f"noise_estimate_bias_uv = {noise.band_rms(gm_f, bias_density, low, BAND) * 1e6:.3f}")
     print(f"noise_estimate_stage_mv = {stage_rms * 1e3:.4f}")
     print(f"noise_estimate_jitter_fs = {transition_jitter * 1e15:.3f}")
     return path
+
+
+def start_state(run):
+    """Both rings' phases (cycles) for the model at START_SET, from convert's deck run
+    up to its first sample.
+
+    The samplers take the rings when their CKM leaf falls, some time after CLK falls at
+    the pin, so each ring's phase is read that much after START_SET. The whole code
+    read at the first sampling edge must agree with the word its samplers hold.
+    """
+    deck = (ROOT / "benches" / "convert.sp").read_text().splitlines()
+    lines = [deck[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    for line in deck[1:]:
+        if line.startswith(".control"):
+            break
+        if line.startswith(".include "):
+            target = (ROOT / "benches" / line.split()[1]).resolve()
+            # the run's netlist already holds the extracted ring
+            if target.name == "ring.spice":
+                continue
+            line = f".include {target}"
+        lines.append(line)
+    loops = {ring: [f"xdut.{name}" for name in phases.loop_names(f"p{ring}", f"n{ring}")] for ring in "ab"}
+    outputs = [f"q{ring}{i}" for ring in "ab" for i in range(phases.STAGES)]
+    saved = ["clk", "vdd", "xdut.ckm0", "xdut.ckm2"] + loops["a"] + loops["b"] + outputs
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save " + " ".join(f"v({name})" for name in saved),
+        f"tran 10p {START_STOP * 1e9:.4g}n 0 $&step",
+        "rusage time",
+        "write start.raw",
+        ".endc",
+        ".end",
+    ]
+    curves.simulate(run, "start", "\n".join(lines) + "\n")
+
+    data = rawfile.read_raw(run / "start.raw")
+    time = data["time"]
+    vdd = float(np.median(rawfile.voltage(data, "vdd")))
+    falls, reads = phases.sample_instants(time, rawfile.voltage(data, "clk"), vdd, CONVERT_FIRST, 1)
+    state = []
+    for ring, leaf in (("a", "xdut.ckm0"), ("b", "xdut.ckm2")):
+        edges = phases.crossings(time, rawfile.voltage(data, leaf), vdd / 2, -1)
+        edges = edges[edges >= falls[0]]
+        if not edges.size:
+            raise phases.DecodeError(f"{leaf} does not fall after the sampling edge at {falls[0]:g} s")
+        delay = edges[0] - falls[0]
+        waves = [rawfile.voltage(data, name) for name in loops[ring]]
+        held, _ = phases.sample_bits(time, [rawfile.voltage(data, f"q{ring}{i}") for i in range(phases.STAGES)], reads, vdd)
+        sampled = phases.phase_at(time, waves, vdd / 2, edges[0])
+        # within one code, as the master's aperture lies near the leaf's edge
+        if (int(sampled) - phases.phase(held[0]) + 1) % phases.CODES > 2:
+            raise phases.DecodeError(f"ring {ring} reads {sampled:.2f} codes at its sampling edge, its samplers hold {phases.phase(held[0])}")
+        code = phases.phase_at(time, waves, vdd / 2, START_SET + delay)
+        print(f"note: start state of ring {ring}: {code:.3f} codes at {START_SET * 1e9:.2f} ns, sampler clock {delay * 1e12:.0f} ps after CLK")
+        state.append(code / phases.CODES)
+    return state
 
 
 def tone_codes(binary, run, name, dbfs, table, noise):
@@ -162,6 +234,7 @@ def main():
     levels_sorted, fa_sorted, fb_sorted = curves.read_table(table)
     middle = float(np.interp(0.0, levels_sorted, (fa_sorted + fb_sorted) / 2))
     rows = noise_terms(run, float(os.environ["SIGNOFF_VDD"]), middle)
+    start = start_state(run)
 
     # FIGURES WITH AND WITHOUT NOISE
     for noisy in (False, True):
@@ -171,15 +244,18 @@ def main():
         snr = spectrum.snr_db(codes, TONE_BIN, BAND_BINS)
         codes = tone_codes(binary, run, "tone_6dbfs" + suffix, -6.0, table, rows_used)
         sndr = spectrum.sndr_db(codes, TONE_BIN, BAND_BINS)
-        record = model.simulate(binary, run, "convert" + suffix, table, 200, tone=(0.2, CONVERT_FREQUENCY, CONVERT_DELAY), noise=rows_used)
+        record = model.simulate(binary, run, "convert" + suffix, table, 200, tone=(0.2, CONVERT_FREQUENCY, CONVERT_DELAY), noise=rows_used, start=(START_SET, *start))
         codes = model.codes_from(record, CONVERT_FIRST, CONVERT_SAMPLES)
         convert_sndr = spectrum.sndr_db(codes, 1, 4)
+        # The transistors' transient carries no device noise, so the model's convert
+        # record is compared without it.
         if noisy:
             print(f"snr_db = {snr:.3f}")
             print(f"sndr_db = {sndr:.3f}")
-            print(f"convert_sndr_db = {convert_sndr:.3f}")
+            print(f"note: with noise, convert sndr {convert_sndr:.3f} dB")
         else:
-            print(f"note: without noise, snr {snr:.3f} dB, sndr {sndr:.3f} dB, convert sndr {convert_sndr:.3f} dB")
+            print(f"note: without noise, snr {snr:.3f} dB, sndr {sndr:.3f} dB")
+            print(f"convert_sndr_db = {convert_sndr:.3f}")
 
 
 if __name__ == "__main__":

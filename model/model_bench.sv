@@ -7,6 +7,7 @@ module model_bench;
     // +tone=AMPLITUDE,FREQUENCY,DELAY gives INP - INN = AMPLITUDE sin(2 pi FREQUENCY (t - DELAY))
     // from DELAY on, and zero before it. +pwl=FILE takes time (s) and input (V) pairs.
     real amplitude, frequency, delay;
+    real start_seconds, start_a, start_b;
     real pwl_time [$];
     real pwl_value [$];
     int  samples;
@@ -58,6 +59,11 @@ module model_bench;
             $fclose(file);
             if (pwl_time.size() < 2) $fatal(1, "bench: %s holds fewer than two points", path);
         end else $fatal(1, "bench: no +tone or +pwl");
+        start_seconds = -1.0;
+        if ($value$plusargs("start=%s", text)) begin
+            count = $sscanf(text, "%f,%f,%f", start_seconds, start_a, start_b);
+            if (count != 3 || start_seconds <= 2e-9) $fatal(1, "bench: +start needs a time after EN rises and both rings' phases");
+        end
         if (!$value$plusargs("out=%s", path)) $fatal(1, "bench: no +out file");
         out = $fopen(path, "w");
         if (out == 0) $fatal(1, "bench: cannot open %s", path);
@@ -82,6 +88,18 @@ module model_bench;
         #(1000.0);
         clk = 1'b0;
         #(1000.0);
+    end
+
+    // START STATE
+    // +start=TIME,PHASE_A,PHASE_B puts both rings at the given phases (cycles) at TIME (s),
+    // where the transistor rings stand after their start-up.
+    initial begin
+        #(1.0);
+        if (start_seconds > 0.0) begin
+            #(start_seconds * 1e12 - 1.0);
+            dut.phase_a = start_a;
+            dut.phase_b = start_b;
+        end
     end
 
     // RECORD

@@ -219,3 +219,38 @@ def test_ring_frequency_still_rejects_a_wobbling_stopped_ring():
     waves[7] = 0.6 + 0.2 * np.sin(2 * np.pi * time / 0.3e-9)
     with pytest.raises(phases.DecodeError):
         phases.ring_frequency(time, waves, 0.6, 2e-9, 20e-9)
+
+
+@pytest.mark.parametrize("frequency", [90e6, 310e6])
+def test_phase_at_advances_with_time(frequency):
+    time = np.arange(0, 30e-9, 1e-12)
+    waves = synthetic_ring(frequency, time)
+    start = phases.phase_at(time, waves, 0.6, 12e-9)
+    for codes in (0.25, 0.5, 3.7, 20.2):
+        later = phases.phase_at(time, waves, 0.6, 12e-9 + codes / (32 * frequency))
+        assert (later - start) % 32 == pytest.approx(codes, abs=0.03)
+
+
+def test_phase_at_reads_the_sampled_word():
+    time = np.arange(0, 30e-9, 1e-12)
+    waves = synthetic_ring(200e6, time)
+    for instant in np.arange(10.01e-9, 15e-9, 0.137e-9):
+        read = phases.phase_at(time, waves, 0.6, instant)
+        word = [int(np.interp(instant, time, waves[k]) > 0.6) for k in range(16)]
+        assert int(read) == phases.phase(word)
+
+
+def test_phase_at_refuses_a_reversed_ring():
+    time = np.arange(0, 30e-9, 1e-12)
+    reversed_waves = [wave[::-1] for wave in synthetic_ring(200e6, time)]
+    with pytest.raises(phases.DecodeError):
+        phases.phase_at(time, reversed_waves, 0.6, 12.01e-9)
+
+
+def test_phase_at_needs_events_on_both_sides():
+    time = np.arange(0, 30e-9, 1e-12)
+    waves = synthetic_ring(200e6, time)
+    with pytest.raises(phases.DecodeError):
+        phases.phase_at(time, waves, 0.6, 29.99e-9, window=1e-9)
+    with pytest.raises(phases.DecodeError):
+        phases.phase_at(time, [np.zeros_like(time)] * 32, 0.6, 12e-9)

@@ -32,8 +32,12 @@ def build(run, pole_ns):
     return binary
 
 
-def simulate(binary, run, name, curves, samples, tone=None, pwl=None, noise=None):
-    """Run the model bench and return its record (sampling edge, QA, QB, CODE)."""
+def simulate(binary, run, name, curves, samples, tone=None, pwl=None, noise=None, start=None):
+    """Run the model bench and return its record (sampling edge, QA, QB, CODE).
+
+    start, if given, is (time in s, ring A phase, ring B phase in cycles): the bench
+    sets both rings to those phases at that time.
+    """
     run = pathlib.Path(run)
     out = run / f"{name}.txt"
     arguments = [str(binary), f"+curves={curves}", f"+samples={samples}", f"+out={out}"]
@@ -47,6 +51,8 @@ def simulate(binary, run, name, curves, samples, tone=None, pwl=None, noise=None
         raise ModelError("the model needs a tone or a PWL input")
     if noise is not None:
         arguments.append(f"+noise={noise}")
+    if start is not None:
+        arguments.append("+start=" + ",".join(f"{value:.12g}" for value in start))
     with open(run / f"{name}.log", "w") as log:
         job = subprocess.run(arguments, cwd=run, stdout=log, stderr=subprocess.STDOUT)
     if job.returncode != 0:

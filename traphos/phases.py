@@ -125,6 +125,34 @@ def phase(q_bits):
     return int(falls[0])
 
 
+def phase_at(time, loop_waves, level, instant, window=3e-9):
+    """Ring phase in codes at instant, 0 up to 32, with the share of the present code
+    already run.
+
+    The code is read from the loop's levels halfway between the rising events on
+    either side of instant, and the share is the time since the earlier event over
+    the time between the two. The code one event earlier must be one less, or the
+    ring is not running forward in its fundamental mode and DecodeError is raised.
+    """
+    events = rising_events(time, loop_waves, level, instant - window, instant + window)
+    before, after = events[events <= instant], events[events > instant]
+    if before.size < 2 or not after.size:
+        raise DecodeError(f"too few rising events within {window:g} s of {instant:g} s")
+
+    def code(moment):
+        values = [np.interp(moment, time, wave) for wave in loop_waves]
+        z = majority(loop_levels(values, level) ^ (np.arange(CODES) % 2))
+        falls = np.nonzero((z == 1) & (np.roll(z, -1) == 0))[0]
+        if falls.size != 1:
+            raise DecodeError(f"{falls.size} boundaries in the loop at {moment:g} s")
+        return int(falls[0])
+
+    present = code(0.5 * (before[-1] + after[0]))
+    if code(0.5 * (before[-2] + before[-1])) != (present - 1) % CODES:
+        raise DecodeError(f"the ring does not advance one code at the event before {instant:g} s")
+    return float(present + (instant - before[-1]) / (after[0] - before[-1]))
+
+
 def word_for_phase(position):
     """Sampler bits of a ring whose phase is position (the inverse of phase)."""
     k = np.arange(CODES)
