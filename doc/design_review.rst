@@ -301,9 +301,11 @@ Findings
        36.5 dB.
      - Serious
      - The distribution is stated beside the row in the design notes. The row and its
-       record stay as they are, and the model will convert the same record.
-     - ``convert`` at every corner, and ``model.convert_sndr_db`` beside it under the
-       project's goal of 3 dB either way, which ss_cold misses (pending: goals).
+       record stay as they are. The model converts the same record from the transistor
+       rings' phases at its first sample, read from a short run of ``convert``'s deck
+       (design notes, Convert record and start state).
+     - ``convert`` at every corner, and ``model.convert_sndr_db`` beside it under three
+       project goals of 3 dB either way, one per corner.
    * - R24
      - The CPU yardstick simulated the present macro, so the account read about 9%
        low as the design grew.
