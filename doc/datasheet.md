@@ -92,7 +92,7 @@ One ring as drawn by `layout/ring.tcl` (vco_bias with its common-centroid starve
 
 ![model spectrum at ss_cold](model_spectrum.png)
 
-The model's output spectrum with the -1 dBFS tone at ss_cold, the worst corner for SNR (`scripts/plot_spectrum.py`, from the model bench at ss_cold in the CI run of de5d8e8, SNR 48.93 dB). It is drawn from the same 16384 codes as the bench's `snr_db`, without a window. On its scale 0 dBFS is a sine of +-31 codes, the limits of CODE, so at the gain of ss_cold the tone lies at -13.4 dBFS. The harmonics in the band (the second at -61.5 dBFS and the third at -56.9 dBFS) count as neither signal nor noise.
+The model's output spectrum with the -1 dBFS tone at ss_cold, the worst corner for SNR (`scripts/plot_spectrum.py`, from the model bench at ss_cold on the sources of 8066d50, outside CI, SNR 48.91 dB). It is drawn from the same 16384 codes as the bench's `snr_db`, without a window. On its scale 0 dBFS is a sine of +-31 codes, the limits of CODE, so at the gain of ss_cold the tone lies at -13.4 dBFS. The harmonics in the band (the second at -61.6 dBFS and the third at -56.9 dBFS) count as neither signal nor noise.
 
 The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.5, 53.2 and 57.7 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 4 to 6 dB, mostly the ring bias's flicker noise (design notes, Real-number model).
 
@@ -128,9 +128,8 @@ The design starts from the standard-cell VCO converter with a back-gate VCO and 
 
 These stand in `signoff/pending` with their reasons:
 
-- The model's SNR at ss_cold, 48.9 dB against 49 dB, an estimate that carries the noise.
+- The model's SNR at ss_cold, 48.9 dB against 49 dB, an estimate that carries the noise. Three attempts on the bias mirrors' flicker are recorded, and each stopped the drawn ring at ss_cold.
 - The 45 dB stretch SNDR, which the model misses at every corner (39.1 to 42.5 dB).
-- The comparison of the model's convert record with the transistors', which the sign-off run could not evaluate.
 - The encoder's power of 6.70 mW against a budget of 1.2 mW.
 - Sampler settling at ss_cold (1.65 ns against 1.0 ns), a draw on metastability with three attempts recorded.
 - Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
