@@ -5,7 +5,6 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -68,28 +67,17 @@ def model_gain(run):
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     simulate(run)
-    data = rawfile.read_raw(run / "codes.raw")
-    time = data["time"]
-    vdd = float(np.median(rawfile.voltage(data, "vdd")))
-    clock = rawfile.voltage(data, "clk")
-    vin = rawfile.voltage(data, "inp") - rawfile.voltage(data, "inn")
-    qa = [rawfile.voltage(data, f"qa{i}") for i in range(phases.STAGES)]
-    qb = [rawfile.voltage(data, f"qb{i}") for i in range(phases.STAGES)]
+    time, vdd, clock, vin, qa, qb = rawfile.macro_waves(rawfile.read_raw(run / "codes.raw"))
 
     means = []
     for level, first in zip(LEVELS, FIRST_READ):
         try:
-            _, reads = phases.sample_instants(time, clock, vdd, first, SAMPLES + 1)
+            phase_a, phase_b, unsettled = phases.level_phases(time, clock, vin, qa, qb, vdd, level, first, SAMPLES + 1, 0.01)
         except phases.DecodeError as error:
             raise SystemExit(f"codes: at {level} V, {error}")
-        applied = float(np.mean(np.interp(reads, time, vin)))
-        if abs(applied - level) > 0.01:
-            raise SystemExit(f"codes: input reads {applied:.4f} V where {level} V was applied")
-        bits_a, unsettled_a = phases.sample_bits(time, qa, reads, vdd)
-        bits_b, unsettled_b = phases.sample_bits(time, qb, reads, vdd)
-        codes = phases.output_codes([phases.phase(w) for w in bits_a], [phases.phase(w) for w in bits_b])
+        codes = phases.output_codes(phase_a, phase_b)
         means.append(float(codes.mean()))
-        print(f"note: {level:+.1f} V  mean code {means[-1]:+.4f}  codes {codes.min()} to {codes.max()}  unsettled bits {unsettled_a + unsettled_b}")
+        print(f"note: {level:+.1f} V  mean code {means[-1]:+.4f}  codes {codes.min()} to {codes.max()}  unsettled bits {unsettled}")
 
     slope, _ = fit.line(LEVELS, means)
     print(f"min_rise_codes = {fit.min_rise(means):.5f}")

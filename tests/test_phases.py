@@ -254,3 +254,32 @@ def test_phase_at_needs_events_on_both_sides():
         phases.phase_at(time, waves, 0.6, 29.99e-9, window=1e-9)
     with pytest.raises(phases.DecodeError):
         phases.phase_at(time, [np.zeros_like(time)] * 32, 0.6, 12e-9)
+
+
+def level_record(level, phases_a, phases_b):
+    """Clock, input and sampler waves that hold the given phases from 1 ns on, 2 ns apart."""
+    time = np.arange(0, 2e-9 * (len(phases_a) + 2), 10e-12)
+    clock = np.where((time % 2e-9) < 1e-9, 1.2, 0.0)
+    vin = np.full_like(time, level)
+    slot = np.clip(((time - 1e-9) // 2e-9).astype(int), 0, len(phases_a) - 1)
+    qa = [np.array([1.2 * phases.word_for_phase(phases_a[k])[i] for k in slot]) for i in range(16)]
+    qb = [np.array([1.2 * phases.word_for_phase(phases_b[k])[i] for k in slot]) for i in range(16)]
+    return time, clock, vin, qa, qb
+
+
+def test_level_phases_reads_each_ring():
+    ring_a, ring_b = [3, 10, 17, 24, 31], [5, 9, 13, 17, 21]
+    time, clock, vin, qa, qb = level_record(0.2, ring_a, ring_b)
+    phase_a, phase_b, unsettled = phases.level_phases(time, clock, vin, qa, qb, 1.2, 0.2, 0.5e-9, 4, 0.01)
+    assert phase_a == ring_a[:4]
+    assert phase_b == ring_b[:4]
+    assert unsettled == 0
+    assert phases.output_codes(phase_a, phase_b).tolist() == [3, 3, 3]
+
+
+def test_level_phases_refuses_another_input():
+    time, clock, vin, qa, qb = level_record(-0.2, [3, 10, 17, 24], [5, 9, 13, 17])
+    with pytest.raises(phases.DecodeError):
+        phases.level_phases(time, clock, vin, qa, qb, 1.2, 0.2, 0.5e-9, 3, 0.01)
+    with pytest.raises(phases.DecodeError):
+        phases.level_phases(time, clock, vin, qa, qb, 1.2, -0.2, 0.5e-9, 40, 0.01)

@@ -41,3 +41,28 @@ def test_voltage_by_node_name(tmp_path):
     assert rawfile.voltage(data, "xdut.pa0").tolist() == [0, 0, 0]
     with pytest.raises(rawfile.RawFileError):
         rawfile.voltage(data, "qa0")
+
+
+def test_macro_waves_in_port_order(tmp_path):
+    path = tmp_path / "a.raw"
+    time = np.arange(4.0)
+    vectors = {"time": time, "v(vdd)": np.full(4, 1.2), "v(clk)": time, "v(inp)": np.full(4, 1.1), "v(inn)": np.full(4, 0.9)}
+    for i in range(16):
+        vectors[f"v(qa{i})"] = np.full(4, float(i))
+        vectors[f"v(qb{i})"] = np.full(4, 100.0 + i)
+    rawfile.write_raw(path, vectors)
+    _, vdd, clock, vin, qa, qb = rawfile.macro_waves(rawfile.read_raw(path))
+    assert vdd == pytest.approx(1.2)
+    assert clock.tolist() == time.tolist()
+    assert vin == pytest.approx(np.full(4, 0.2))
+    assert [wave[0] for wave in qa] == list(range(16))
+    assert [wave[0] for wave in qb] == [100.0 + i for i in range(16)]
+
+
+def test_macro_waves_need_every_output(tmp_path):
+    path = tmp_path / "a.raw"
+    vectors = {"time": np.arange(3.0), "v(vdd)": np.ones(3), "v(clk)": np.ones(3), "v(inp)": np.ones(3), "v(inn)": np.ones(3)}
+    vectors.update({f"v(qa{i})": np.ones(3) for i in range(16)})
+    rawfile.write_raw(path, vectors)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.macro_waves(rawfile.read_raw(path))

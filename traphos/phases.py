@@ -201,6 +201,19 @@ def sample_bits(time, waves, instants, vdd):
     return (table > 0.5 * vdd).astype(int), unsettled
 
 
+def level_phases(time, clock, vin, qa, qb, vdd, level, first, count, tolerance):
+    """Both rings' phases at count falling edges from first on, and the number of
+    unsettled sampler bits. DecodeError unless the input there reads level within
+    tolerance (V)."""
+    _, reads = sample_instants(time, clock, vdd, first, count)
+    applied = float(np.mean(np.interp(reads, time, vin)))
+    if abs(applied - level) > tolerance:
+        raise DecodeError(f"input reads {applied:.4f} V where {level} V was applied")
+    bits_a, unsettled_a = sample_bits(time, qa, reads, vdd)
+    bits_b, unsettled_b = sample_bits(time, qb, reads, vdd)
+    return [phase(word) for word in bits_a], [phase(word) for word in bits_b], unsettled_a + unsettled_b
+
+
 def fundamental_time(time, loop_waves, level, enable, stop, tolerance=0.02, tail=8e-9):
     """Time after enable from which the ring stays in its fundamental mode within
     tolerance of its settled frequency, up to stop. None if it never does.

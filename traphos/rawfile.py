@@ -74,3 +74,14 @@ def voltage(data, node):
         if name in data:
             return data[name]
     raise RawFileError(f"no vector for node {node}")
+
+
+def macro_waves(data):
+    """Time, supply, clock, differential input and the QA and QB outputs of a macro run."""
+    time = data["time"]
+    vdd = float(np.median(voltage(data, "vdd")))
+    clock = voltage(data, "clk")
+    vin = voltage(data, "inp") - voltage(data, "inn")
+    qa = [voltage(data, f"qa{i}") for i in range(16)]
+    qb = [voltage(data, f"qb{i}") for i in range(16)]
+    return time, vdd, clock, vin, qa, qb

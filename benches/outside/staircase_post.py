@@ -15,28 +15,15 @@ READ = 24e-9
 
 def main():
     run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = rawfile.read_raw(run / "staircase.raw")
-    time = data["time"]
-    vdd = float(np.median(rawfile.voltage(data, "vdd")))
-    clock = rawfile.voltage(data, "clk")
-    vin = rawfile.voltage(data, "inp") - rawfile.voltage(data, "inn")
-    qa = [rawfile.voltage(data, f"qa{i}") for i in range(phases.STAGES)]
-    qb = [rawfile.voltage(data, f"qb{i}") for i in range(phases.STAGES)]
+    time, vdd, clock, vin, qa, qb = rawfile.macro_waves(rawfile.read_raw(run / "staircase.raw"))
 
     # CODES OVER THE LAST 24 NS OF EACH LEVEL
     results = {}
     for level, end in zip(LEVELS, ENDS):
         try:
-            _, reads = phases.sample_instants(time, clock, vdd, end - READ, int(READ / 2e-9) - 1)
+            phase_a, phase_b, _ = phases.level_phases(time, clock, vin, qa, qb, vdd, level, end - READ, int(READ / 2e-9) - 1, 0.02)
         except phases.DecodeError as error:
             raise SystemExit(f"staircase: at {level} V, {error}")
-        applied = float(np.mean(np.interp(reads, time, vin)))
-        if abs(applied - level) > 0.02:
-            raise SystemExit(f"staircase: input reads {applied:.4f} V where {level} V was applied")
-        bits_a, _ = phases.sample_bits(time, qa, reads, vdd)
-        bits_b, _ = phases.sample_bits(time, qb, reads, vdd)
-        phase_a = [phases.phase(word) for word in bits_a]
-        phase_b = [phases.phase(word) for word in bits_b]
         codes = phases.output_codes(phase_a, phase_b)
         results[level] = codes
         print(f"note: {level:+.1f} V  codes {codes.min()} to {codes.max()} (mean {codes.mean():+.2f})  "
