@@ -13,7 +13,7 @@ Traphos is a 500 MS/s ring-VCO quantizer in IHP SG13G2 for the motor-current cha
  CLK ─────────────────────────────────────► clock buffer
 ```
 
-The analog macro (transconductor, two rings, 32 samplers and the clock buffer) is simulated on transistors in every ngspice run. The encoder (`rtl/encoder.sv`) is synthesisable SystemVerilog, run under Verilator and Icarus Verilog; its OpenROAD flow is not built yet. In transistor runs a Python decoder (`traphos/phases.py`) does its job on the sampler outputs.
+The analog macro (transconductor, two rings, 32 samplers and the clock buffer) is simulated on transistors in every ngspice run. The encoder (`rtl/encoder.sv`) is synthesisable SystemVerilog, run under Verilator and Icarus Verilog and placed and routed by the kit's stock OpenROAD flow (`benches/flow.py`). In transistor runs a Python decoder (`traphos/phases.py`) does its job on the sampler outputs.
 
 ## Results
 
