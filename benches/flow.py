@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import json
 import os
 import re
@@ -8,8 +9,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from traphos import phases  # noqa: E402
+
 STA_TCL = ROOT / "benches" / "flow_sta.tcl"
+RECORD = ROOT / "tests" / "cases" / "convert_tt_words.txt"
 
 PERIOD_NS = 2.0
 DERATE = 0.05
@@ -19,6 +26,14 @@ OUTPUT_LOAD_PF = 0.02
 CLOCK_SLEW_NS = 0.1
 SAMPLER_SLEW_NS = 0.15
 QA_ACTIVITY = 0.75
+OVERLOAD_CODES = 3
+FULL_CODE = 31
+
+# RECORD REPLAY
+# The routed netlist converts the tt convert record, and the power at typical is read
+# from its activity over words WINDOW_FROM to the end, once VALID is high.
+WINDOW_FROM = 16
+RECORD_SCOPE = "replay/dut"
 
 # SAMPLER TIMING
 # Latest settling and earliest change of QA and QB after the falling edge of CLK, from
@@ -151,16 +166,171 @@ def worst(cases, name):
     return min(cases, key=lambda case: case[name])
 
 
+# RECORD REPLAY ON THE ROUTED NETLIST
+def record_words(path):
+    """Sampler words of a record as (QA, QB) integers, bit i of each word in bit i."""
+    spec = importlib.util.spec_from_file_location("encoder_run", ROOT / "benches" / "encoder" / "run.py")
+    encoder_run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(encoder_run)
+    try:
+        words_a, words_b = encoder_run.read_words(path)
+    except (OSError, phases.DecodeError) as error:
+        raise FlowError(f"replay record: {error}")
+    weights = 1 << np.arange(phases.STAGES)
+    return [(int(a @ weights), int(b @ weights)) for a, b in zip(words_a, words_b)]
+
+
+def bits(word):
+    return np.array([(word >> i) & 1 for i in range(phases.STAGES)])
+
+
+def expected_outputs(words):
+    """CODE and OVR for each pair of successive words, as the README defines them."""
+    try:
+        advance_a = phases.advances([phases.phase(bits(a)) for a, _ in words])
+        advance_b = phases.advances([phases.phase(bits(b)) for _, b in words])
+    except phases.DecodeError as error:
+        raise FlowError(f"replay record: {error}")
+    expected = []
+    for a, b in zip(advance_a, advance_b):
+        overload = a <= OVERLOAD_CODES or b <= OVERLOAD_CODES
+        code = int(a) - int(b)
+        if overload:
+            code = FULL_CODE * int(np.sign(code))
+        expected.append((code, overload))
+    return expected
+
+
+def functional_cells(text):
+    """The kit's cell models without their timing.
+
+    Icarus cannot compile the kit's specify blocks (ifnone on edge paths), and without
+    them the delayed_ copies of the pins that the models read are never driven, so the
+    specify blocks are dropped and each delayed_ net is replaced by its pin.
+    """
+    text, count = re.subn(r"\bspecify\b.*?\bendspecify\b", "", text, flags=re.S)
+    if count == 0 or "module sg13g2_dfrbpq_1" not in text:
+        raise FlowError("the kit's cell models hold no specify blocks or no sg13g2_dfrbpq_1")
+    return re.sub(r"\bdelayed_(\w+)", r"\1", text)
+
+
+def replay_bench(words, window_from):
+    """Icarus bench: word n is registered on rising edge n, at 2n + 1 ns."""
+    count = len(words)
+    start = 2 * window_from + 0.25
+    stop = 2 * count + 0.25
+    memory = "\n".join(f"    words[{n}] = 32'h{a << 16 | b:08x};" for n, (a, b) in enumerate(words))
+    return f"""`timescale 1ns/1ps
+module replay;
+  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
+  logic [15:0] qa = '0, qb = '0;
+  logic [5:0] code;
+  logic valid, ovr;
+  logic [31:0] words [0:{count - 1}];
+  integer n, log, edge_count = -1;
+
+  encoder dut (.clk(clk), .rst_n(rst_n), .en(en), .qa(qa), .qb(qb), .code(code), .valid(valid), .ovr(ovr));
+
+  always #1 clk = ~clk;
+
+  initial begin
+{memory}
+    log = $fopen("replay_outputs.txt");
+    #0.25 {{qa, qb}} = words[0];
+    #0.25 rst_n = 1'b1;
+    en = 1'b1;
+    for (n = 1; n < {count}; n = n + 1) begin
+      #2 {{qa, qb}} = words[n];
+    end
+  end
+
+  always @(posedge clk)
+    edge_count = edge_count + 1;
+
+  always @(negedge clk)
+    $fdisplay(log, "%0d %b %b %0d", edge_count, valid, ovr, $signed(code));
+
+  initial begin
+    #{start} $dumpfile("replay.vcd");
+    $dumpvars(0, dut);
+    #{stop - start} $dumpall;
+    $fclose(log);
+    $finish;
+  end
+endmodule
+"""
+
+
+def check_replay(text, expected, window_from, count):
+    """Mismatches of the netlist's CODE and OVR against the expected outputs.
+
+    After edge n the outputs hold the pair that ends with word n - 3. Every line of the
+    power window must have VALID high.
+    """
+    seen = set()
+    mismatches = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 4 or not all(re.fullmatch(r"-?\d+", field) for field in (fields[0], fields[3])) \
+                or fields[1] not in ("0", "1") or fields[2] not in ("0", "1"):
+            raise FlowError(f"replay outputs line {number}: {line!r}")
+        edge, valid, ovr, code = int(fields[0]), fields[1] == "1", fields[2] == "1", int(fields[3])
+        seen.add(edge)
+        if edge >= window_from and not valid:
+            raise FlowError(f"VALID low after edge {edge}, inside the power window")
+        if valid and 4 <= edge < count + 3:
+            if (code, ovr) != expected[edge - 4]:
+                mismatches += 1
+    missing = set(range(window_from, count)) - seen
+    if missing:
+        raise FlowError(f"replay printed no outputs after edge {min(missing)}")
+    return mismatches
+
+
+def replay(work, env, netlist, words):
+    """Simulates the routed netlist on the record and returns its VCD."""
+    kit = Path(env.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    try:
+        cells = functional_cells((kit / "sg13g2_stdcell.v").read_text())
+    except OSError as error:
+        raise FlowError(f"no cell models: {error}")
+    folder = (work / "replay").resolve()
+    folder.mkdir()
+    (folder / "cells.v").write_text(cells)
+    (folder / "replay.sv").write_text(replay_bench(words, WINDOW_FROM))
+    run(["iverilog", "-g2012", "-o", str(folder / "replay.vvp"), str(folder / "replay.sv"), str(netlist),
+         str(folder / "cells.v"), str(kit / "sg13g2_udp.v")], folder / "iverilog.log", env)
+    run(["vvp", "-n", str(folder / "replay.vvp")], folder / "vvp.log", env, cwd=folder)
+    try:
+        outputs = (folder / "replay_outputs.txt").read_text()
+    except OSError as error:
+        raise FlowError(f"replay wrote no outputs: {error}")
+    mismatches = check_replay(outputs, expected_outputs(words), WINDOW_FROM, len(words))
+    if mismatches:
+        raise FlowError(f"the routed netlist disagrees with the decoder on {mismatches} codes of the record")
+    return folder / "replay.vcd"
+
+
+ANNOTATION = re.compile(r"^unannotated\s+(\d+)$", re.M)
+
+
+def unannotated_pins(text):
+    found = ANNOTATION.findall(text)
+    if len(found) != 1:
+        raise FlowError("STA printed no activity annotation")
+    return int(found[0])
+
+
 # RUNS
-def run(command, log, env):
+def run(command, log, env, cwd=None):
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env)
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=cwd)
     if result.returncode != 0:
         sys.stdout.write(Path(log).read_text()[-4000:])
         raise FlowError(f"{command[0]} failed (rc={result.returncode}), see {log}")
 
 
-def sta(work, env, mode, corner, sdc, name):
+def sta(work, env, mode, corner, sdc, name, vcd=None):
     results = work / "results" / "ihp-sg13g2" / "encoder" / "base"
     platform = Path(env["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"
     case_env = dict(env,
@@ -169,7 +339,9 @@ def sta(work, env, mode, corner, sdc, name):
                     FLOW_ODB=str(results / "6_final.odb"),
                     FLOW_SPEF=str(results / "6_final.spef"),
                     FLOW_SDC=str(sdc),
-                    FLOW_ACTIVITY=str(QA_ACTIVITY))
+                    FLOW_ACTIVITY=str(QA_ACTIVITY),
+                    FLOW_VCD=str(vcd or ""),
+                    FLOW_VCD_SCOPE=RECORD_SCOPE)
     log = work / f"sta_{name}.log"
     run(["openroad", "-no_init", "-no_splash", "-exit", str(STA_TCL)], log, case_env)
     return log.read_text()
@@ -185,7 +357,7 @@ def main():
         raise FlowError(f"no RTL at {rtl}")
     if not os.environ.get("FLOW_HOME") or not Path(os.environ["FLOW_HOME"], "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
-    for tool in ("openroad", "yosys", "make"):
+    for tool in ("openroad", "yosys", "make", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise FlowError(f"missing tool: {tool}")
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow_work")).resolve() / "orfs"
@@ -221,9 +393,19 @@ def main():
                   f"clock insertion {figures['insertion_min']:.3f} to {figures['insertion_max']:.3f} ns")
 
     # POWER AT TYPICAL
+    # The figure takes its activity from the record replayed on the routed netlist. The
+    # vectorless reading is printed beside it.
+    words = record_words(RECORD)
+    vcd = replay(work, env, work / "results" / "ihp-sg13g2" / "encoder" / "base" / "6_final.v", words)
     typical_sdc = work / "typ.sdc"
     typical_sdc.write_text(constraints(0.5, SAMPLER["slow"]["settle_ns"], SAMPLER["fast"]["hold_ns"]))
-    power = sta_figures(sta(work, env, "power", "typ", typical_sdc, "typ"), ("power_w",))
+    record_log = sta(work, env, "power", "typ", typical_sdc, "typ_record", vcd)
+    if unannotated_pins(record_log):
+        raise FlowError(f"{unannotated_pins(record_log)} pins without activity from {vcd}")
+    if "differs from SDC clock period" in record_log:
+        raise FlowError(f"the replay's clock period differs from the SDC's, see {work / 'sta_typ_record.log'}")
+    power = sta_figures(record_log, ("power_mw",))
+    vectorless = sta_figures(sta(work, env, "power", "typ", typical_sdc, "typ"), ("power_mw",))
 
     setup = worst(cases, "setup")
     hold = worst(cases, "hold")
@@ -237,7 +419,11 @@ def main():
     print(f"slew_cap_fanout_violations = {max(round(case['rule_violations']) for case in cases)}")
     print(f"clock_insertion_min_ns = {min(case['insertion_min'] for case in cases):.4f}")
     print(f"clock_insertion_max_ns = {max(case['insertion_max'] for case in cases):.4f}")
-    print(f"encoder_power_mw = {power['power_w'] * 1e3:.4f}")
+    print(f"encoder_power_mw = {power['power_mw']:.4f}")
+    print(f"note: encoder_power_mw from the activity of words {WINDOW_FROM} to {len(words) - 1} of "
+          f"{RECORD.relative_to(ROOT)}; vectorless with QA/QB toggling on {QA_ACTIVITY} of the cycles, "
+          f"{vectorless['power_mw']:.2f} mW")
+    print(f"encoder_power_vectorless_mw = {vectorless['power_mw']:.4f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 

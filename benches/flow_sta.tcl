@@ -37,11 +37,17 @@ if { $::env(FLOW_MODE) == "timing" } {
 }
 
 # POWER
-# The sampler outputs toggle on most cycles in range, so they get the activity of a
-# ring near its typical 0 V frequency. EN and RST_N hold still during conversion.
+# With a VCD every pin takes its activity from the replay. Without one the sampler
+# outputs get the activity of a ring near its typical 0 V frequency, and EN and RST_N
+# hold high as they do during conversion.
 if { $::env(FLOW_MODE) == "power" } {
-  set_power_activity -input -activity $::env(FLOW_ACTIVITY)
-  set_power_activity -input_ports [get_ports {en rst_n}] -activity 0
+  if { $::env(FLOW_VCD) != "" } {
+    read_vcd -scope $::env(FLOW_VCD_SCOPE) $::env(FLOW_VCD)
+    report_activity_annotation
+  } else {
+    set_power_activity -input -activity $::env(FLOW_ACTIVITY)
+    set_power_activity -input_ports [get_ports {en rst_n}] -activity 0 -duty 1
+  }
   report_power
-  figure power_w [lindex [sta::design_power [sta::cmd_scene]] 3]
+  figure power_mw [expr { 1e3 * [lindex [sta::design_power [sta::cmd_scene]] 3] }]
 }
