@@ -22,16 +22,16 @@ if { $::env(FLOW_MODE) == "timing" } {
   figure sampler_setup [get_property [find_timing_paths -from $samplers -path_delay max] slack]
   figure sampler_hold [get_property [find_timing_paths -from $samplers -path_delay min] slack]
 
-  set earliest 1e9
-  set latest -1e9
-  foreach pin [all_registers -clock_pins] {
-    set early [get_property $pin arrival_min_rise]
-    set late [get_property $pin arrival_max_rise]
-    set earliest [expr { min($earliest, $early) }]
-    set latest [expr { max($latest, $late) }]
+  # The gated control flops also see the enable latch's output, a data arrival, so the
+  # insertion delay comes from the clock network's own latency report.
+  sta::redirect_string_begin
+  report_clock_latency -digits 4
+  set latency [sta::redirect_string_end]
+  puts $latency
+  if { [regexp {rise -> rise.*?\n\s*([-0-9.]+)\s+([-0-9.]+) latency} $latency -> earliest latest] } {
+    figure insertion_min $earliest
+    figure insertion_max $latest
   }
-  figure insertion_min $earliest
-  figure insertion_max $latest
   figure rule_violations [expr { [sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
                                  + [sta::max_fanout_violation_count] }]
 }

@@ -117,7 +117,18 @@ module encoder (
 
   assign clear_n = en & rst_n;
 
-  always_ff @(posedge clk or negedge clear_n) begin
+  // CONTROL CLOCK GATE
+  // The seven control flops hold still once VALID is high, so their clock is gated off
+  // then. The enable is latched while CLK is low so that the gated clock cannot glitch.
+  // EN low clears VALID asynchronously, which opens the gate for the next rising edge.
+  logic control_open, control_clk;
+
+  always_latch
+    if (!clk) control_open = !valid;
+
+  assign control_clk = clk & control_open;
+
+  always_ff @(posedge control_clk or negedge clear_n) begin
     if (!clear_n) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
@@ -127,7 +138,7 @@ module encoder (
     end
   end
 
-  always_ff @(posedge clk or negedge clear_n) begin
+  always_ff @(posedge control_clk or negedge clear_n) begin
     if (!clear_n) begin
       startup <= '0;
       valid   <= 1'b0;
