@@ -120,9 +120,8 @@ def flow_config(rtl, sdc, work):
         "CORNERS": "slow fast",
         "HOLD_SLACK_MARGIN": "0.05",
         "SETUP_SLACK_MARGIN": "0.05",
-        "CTS_CLUSTER_SIZE": "8",
-        "CTS_BUF_DISTANCE": "50",
-        "CTS_BUF_LIST": "sg13g2_buf_2 sg13g2_buf_4",
+        "CTS_ARGS": "-sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 "
+                    "-distance_between_buffers 50 -buf_list sg13g2_buf_2 -dont_use_dummy_load",
         "MAKE_TRACKS": str(tracks),
         "FASTROUTE_TCL": str(fastroute),
         "FILL_CELLS": "sg13g2_fill_1 sg13g2_fill_2",
