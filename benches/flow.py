@@ -115,6 +115,7 @@ def flow_config(rtl, sdc, work):
         "VERILOG_FILES": str(rtl),
         "SDC_FILE": str(sdc),
         "SYNTH_HDL_FRONTEND": "slang",
+        "ABC_AREA": "1",
         "CORE_UTILIZATION": "40",
         "PLACE_DENSITY": "0.60",
         "CORNERS": "slow fast",
