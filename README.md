@@ -39,7 +39,7 @@ Every figure here comes from the CI run of commit be609f0 (`.ci/run` in a clean 
 | encoder_routing | flow.route_violations | 0 | 0 | | | met |
 | encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.175, 0.118 | | | met |
 
-The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.61 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (6.60 mW vectorless), against a budget of 1.2 mW (flow bench outside CI on the sources of cec4f6e; pending: encoder_power). The model converts convert's record too and reads 48.4, 34.1 and 37.8 dB at tt, ss_cold and ff_hot; the project's goal on the difference could not be evaluated in that run (pending: traphos:goals).
+The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (flow bench outside CI on the sources of 13a4e0f; pending: encoder_power). The model converts convert's record too and reads 48.4, 34.1 and 37.8 dB at tt, ss_cold and ff_hot; the project's goal on the difference could not be evaluated in that run (pending: traphos:goals).
 
 Rows of the project's own configuration:
 

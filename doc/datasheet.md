@@ -101,10 +101,10 @@ The model's spectrum at -1 dBFS has no plot yet. The noise estimate, from .noise
 | 32 samplers with their 30 fF output routes | 0.83 | schematic |
 | Clock buffer | 0.64 | schematic |
 | Macro, during conversion | 3.19 (limit 3.2) | `convert` at tt, extracted ring, CI run of be609f0 |
-| Encoder | 4.61 | routed encoder at the typical Liberty with the activity of the tt `convert` record replayed on the routed netlist (6.60 vectorless, QA and QB toggling on 0.75 of the cycles), flow bench outside CI on the sources of cec4f6e |
-| Macro and encoder | 7.8 | sum of the two rows above |
+| Encoder | 4.20 | routed encoder at the typical Liberty with the activity of the tt `convert` record replayed on the routed netlist (5.85 vectorless, QA and QB toggling on 0.75 of the cycles), flow bench outside CI on the sources of 13a4e0f |
+| Macro and encoder | 7.4 | sum of the two rows above |
 
-The split by block comes from the zero-input power run (`benches/outside/power.sp` with one current meter per block, outside CI on the sources of 6d2a454), which reads 3.21 mW in all. The encoder's power is nearly four times its budget of 1.2 mW. Each of the 69 flip-flops clocked at 500 MHz reads about 32 uW even with its data still, so the budget cannot be met with this architecture, and it stands open.
+The split by block comes from the zero-input power run (`benches/outside/power.sp` with one current meter per block, outside CI on the sources of 6d2a454), which reads 3.21 mW in all. The encoder's power is 3.5 times its budget of 1.2 mW. Each of the 69 flip-flops clocked at 500 MHz reads about 32 uW even with its data still, so the budget cannot be met with this architecture, and it stands open.
 
 ## Changes from the reference design
 
@@ -128,7 +128,7 @@ These stand in `signoff/pending` with their reasons:
 - The 45 dB stretch SNDR, which the model misses at every corner (39.1 to 42.5 dB).
 - The comparison of the model's convert record with the transistors', which the sign-off run could not evaluate.
 - A plot of the model's spectrum.
-- The encoder's power of 4.61 mW against a budget of 1.2 mW.
+- The encoder's power of 4.20 mW against a budget of 1.2 mW.
 - Sampler settling at ss_cold (1.65 ns against 1.0 ns), a draw on metastability with three attempts recorded.
 - Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
 - Sampler settling in the block testbench at ss with best-case passives (1.10 ns), the tuning window shorter than one slow ring period, and the merged-finger extraction reading about 8% fast.
