@@ -104,7 +104,7 @@ The model's spectrum at -1 dBFS has no plot yet. The noise estimate, from .noise
 | Encoder | 4.20 | routed encoder at the typical Liberty with the activity of the tt `convert` record replayed on the routed netlist (5.85 vectorless, QA and QB toggling on 0.75 of the cycles), flow bench outside CI on the sources of 13a4e0f |
 | Macro and encoder | 7.4 | sum of the two rows above |
 
-The split by block comes from the zero-input power run (`benches/outside/power.sp` with one current meter per block, outside CI on the sources of 6d2a454), which reads 3.21 mW in all. The encoder's power is 3.5 times its budget of 1.2 mW. Each of the 69 flip-flops clocked at 500 MHz reads about 32 uW even with its data still, so the budget cannot be met with this architecture, and it stands open.
+The split by block comes from the zero-input power run (`benches/outside/power.sp` with one current meter per block, outside CI on the sources of 6d2a454), which reads 3.21 mW in all. The encoder's power is 3.5 times its budget of 1.2 mW. Each of the 69 flip-flops clocked at 500 MHz reads about 32 uW even with its data still, so the budget cannot be met with this architecture. The row stands open.
 
 ## Changes from the reference design
 
