@@ -22,26 +22,32 @@ if { $::env(FLOW_MODE) == "timing" } {
   figure sampler_setup [get_property [find_timing_paths -from $samplers -path_delay max] slack]
   figure sampler_hold [get_property [find_timing_paths -from $samplers -path_delay min] slack]
 
-  set earliest 1e9
-  set latest -1e9
-  foreach pin [all_registers -clock_pins] {
-    set early [get_property $pin arrival_min_rise]
-    set late [get_property $pin arrival_max_rise]
-    set earliest [expr { min($earliest, $early) }]
-    set latest [expr { max($latest, $late) }]
+  # The gated control flops also see the enable latch's output, a data arrival, so the
+  # insertion delay comes from the clock network's own latency report.
+  sta::redirect_string_begin
+  report_clock_latency -digits 4
+  set latency [sta::redirect_string_end]
+  puts $latency
+  if { [regexp {rise -> rise.*?\n\s*([-0-9.]+)\s+([-0-9.]+) latency} $latency -> earliest latest] } {
+    figure insertion_min $earliest
+    figure insertion_max $latest
   }
-  figure insertion_min $earliest
-  figure insertion_max $latest
   figure rule_violations [expr { [sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
                                  + [sta::max_fanout_violation_count] }]
 }
 
 # POWER
-# The sampler outputs toggle on most cycles in range, so they get the activity of a
-# ring near its typical 0 V frequency. EN and RST_N hold still during conversion.
+# With a VCD every pin takes its activity from the replay. Without one the sampler
+# outputs get the activity of a ring near its typical 0 V frequency, and EN and RST_N
+# hold high as they do during conversion.
 if { $::env(FLOW_MODE) == "power" } {
-  set_power_activity -input -activity $::env(FLOW_ACTIVITY)
-  set_power_activity -input_ports [get_ports {en rst_n}] -activity 0
+  if { $::env(FLOW_VCD) != "" } {
+    read_vcd -scope $::env(FLOW_VCD_SCOPE) $::env(FLOW_VCD)
+    report_activity_annotation
+  } else {
+    set_power_activity -input -activity $::env(FLOW_ACTIVITY)
+    set_power_activity -input_ports [get_ports {en rst_n}] -activity 0 -duty 1
+  }
   report_power
-  figure power_w [lindex [sta::design_power [sta::cmd_scene]] 3]
+  figure power_mw [expr { 1e3 * [lindex [sta::design_power [sta::cmd_scene]] 3] }]
 }
