@@ -50,7 +50,9 @@ Findings
      - The power row holds the transistor macro. The encoder's power is reported
        beside it and the sum is stated in the datasheet.
      - ``convert`` at tt gives the macro's power and ``flow.encoder_power_mw`` the
-       encoder's, 6.70 mW at typical, so the part draws about 9.9 mW. The finding
+       encoder's, 4.20 mW at typical with the activity of the tt convert record
+       replayed on the routed netlist, so the part draws about 7.4 mW. Three
+       attempts are recorded (design notes, Encoder flow, Power), and the finding
        stays open (pending: encoder_power).
    * - R4
      - The benches exceed the 30-minute CI aim.
