@@ -113,7 +113,7 @@ def noise_terms(run, vdd, frequency):
     The transconductor's differential noise enters both rings as input. Each ring's
     bias adds its own input-referred noise, the larger of its VBP and VBN paths with
     the transconductor's share taken out. One stage's output noise at its switching
-    point gives the jitter of each transition, and the transitions of a sample add up
+    point, above the transition band, gives the jitter of each transition, and the transitions of a sample add up
     as a random walk of the phase. The stage's bias is filtered, so its noise is the
     stage's own.
     """
@@ -126,7 +126,11 @@ def noise_terms(run, vdd, frequency):
     if not (np.array_equal(gm_f, vbp_f) and np.array_equal(gm_f, vbn_f)):
         raise noise.NoiseError("the .noise runs have different frequency points")
     bias_density = noise.own_density(vbp_density, vbn_density, gm_density)
-    stage_rms = noise.band_rms(stage_f, stage_density, stage_f[0], stage_f[-1])
+    # Only the stage noise above the transition band is jitter. Below it the stage's own
+    # current drifts, and the ring averages that over its 32 edges (design notes,
+    # Real-number model).
+    stage_rms = noise.band_rms(stage_f, stage_density, noise.transition_band(frequency), stage_f[-1])
+    print(f"note: stage noise over the whole band {noise.band_rms(stage_f, stage_density, stage_f[0], stage_f[-1]) * 1e3:.4f} mV")
     transition_jitter, sample_jitter = noise.ring_jitter(stage_rms, vdd, frequency, SAMPLE_RATE)
 
     rows = np.column_stack([

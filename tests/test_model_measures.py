@@ -92,6 +92,25 @@ def test_ring_jitter_known_answer():
     assert sample == pytest.approx(4 * 4e-13 * 250e6)
 
 
+def test_transition_band_holds_the_charge_of_one_stage_delay():
+    # white current noise into a node of 20 fF and 0.1 uS, whose pole lies near 0.8 MHz
+    current, capacitance, conductance, ring = 1e-24, 20e-15, 1e-7, 200e6
+    frequency = np.geomspace(1e3, 1e12, 400)
+    density = np.sqrt(current / (conductance ** 2 + (2 * np.pi * frequency * capacitance) ** 2))
+    low = noise.transition_band(ring)
+    assert low == pytest.approx(16 * ring / np.pi ** 2)
+    expected = np.sqrt(current / (32 * ring) / 2) / capacitance
+    assert noise.band_rms(frequency, density, low, 1e12) == pytest.approx(expected, rel=0.02)
+    # the whole band reads the node's static kT/C-like noise, far above one transition's
+    assert noise.band_rms(frequency, density, 1e3, 1e12) > 5 * expected
+
+
+@pytest.mark.parametrize("ring", [0.0, -1e6])
+def test_transition_band_needs_a_running_ring(ring):
+    with pytest.raises(noise.NoiseError):
+        noise.transition_band(ring)
+
+
 @pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_short_row.txt", "missing.txt"])
 def test_bad_density_files_fail(name):
     with pytest.raises(noise.NoiseError):

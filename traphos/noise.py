@@ -52,6 +52,22 @@ def own_density(first, second, shared):
     return np.sqrt(np.maximum(np.maximum(first, second) ** 2 - shared ** 2, 0))
 
 
+def transition_band(frequency):
+    """Lowest frequency (Hz) of a stage's noise at its switching point that counts as
+    jitter, for a 16-stage ring at frequency.
+
+    Above the output pole the noise current i_n on the node capacitance C gives
+    S_i / (2 pi f C)^2, which integrated from f_low up is S_i / (4 pi^2 C^2 f_low). The
+    charge that i_n leaves on C over one stage delay t_d = 1 / (32 f) has the variance
+    S_i t_d / 2, so the two agree at f_low = 1 / (2 pi^2 t_d). Below it the noise stands
+    for the stage's current drifting over many transitions, which the ring feels as
+    frequency noise, not jitter.
+    """
+    if not frequency > 0:
+        raise NoiseError("need a positive ring frequency")
+    return 32 * frequency / (2 * np.pi ** 2)
+
+
 def ring_jitter(stage_rms, vdd, frequency, rate):
     """Jitter of one transition (s) and the ring's phase noise over one sample (cycles).
 
