@@ -184,7 +184,9 @@ Findings
        target is missed at ss_cold and at slow and hot (pending: conversion_gain).
        ``model`` runs .noise of the transconductor, of vco_bias to VBP and VBN and of
        one stage at its switching point, with flicker, at every corner, and its SNR
-       carries that estimate (design notes, Real-number model).
+       carries that estimate (design notes, Real-number model). Outside CI the model
+       at the slow and hot crossing reads 46.67 dB against 49 dB (pending:
+       snr_crossing; design notes, Stage jitter).
    * - R15
      - ``tune`` loaded the rings with static sampler inputs at 5 ps and read 2.2 to
        2.6% more gain than ``codes``, which uses up the model's 3% agreement.
