@@ -17,7 +17,7 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit be609f0 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23, rc=0), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for traphos, every failure being on the pending list, and all four planted faults were caught. A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit e2c0549 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24, rc=0), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for traphos, every failure being on the pending list, and all four planted faults were caught. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -30,16 +30,16 @@ Every figure here comes from the CI run of commit be609f0 (`.ci/run` in a clean 
 | startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met |
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.5 | 38.0 | 38.8 | met, with 0.03 dB to spare at ss_cold (a 128-sample record is a draw on the start state, design notes, Open items) |
 | power | convert.power_mw | 3.2 mW max | 3.19 | | | met at tt, where it is specified, with 0.01 mW to spare |
-| snr | model.snr_db, an estimate with noise | 49 dB min | 51.3 | 48.9 | 52.0 | missed at ss_cold (pending: traphos:spec:snr) |
-| sndr | model.sndr_db, an estimate with noise | 38 dB min | 42.5 | 39.1 | 41.3 | met |
-| sndr_stretch | model.sndr_db | 45 dB min | 42.5 | 39.1 | 41.3 | stretch, missed (pending: sndr_stretch) |
+| snr | model.snr_db, an estimate with noise | 49 dB min | 52.3 | 50.9 | 52.9 | met, with the stage noise read above the transition band (design notes, Stage jitter); 46.7 at the slow and hot crossing outside CI (pending: snr_crossing) |
+| sndr | model.sndr_db, an estimate with noise | 38 dB min | 42.6 | 40.0 | 41.4 | met |
+| sndr_stretch | model.sndr_db | 45 dB min | 42.6 | 40.0 | 41.4 | stretch, missed (pending: sndr_stretch) |
 | gain_agreement | codes.gain_error_pct | 3% max | -1.40 | -1.82 | -1.89 | met |
 | encoder_bench | encoder.failures | 0 | 0 | | | met (the RTL has no corner) |
 | encoder_reset | reset.unknown_outputs | 0 | 0 | | | met |
 | encoder_routing | flow.route_violations | 0 | 0 | | | met |
-| encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.175, 0.118 | | | met |
+| encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.102, 0.063 | | | met |
 
-The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (flow bench outside CI on the sources of 13a4e0f; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 42.6, 39.2 and 40.2 dB at tt, ss_cold and ff_hot (model bench on the sources of 8066d50, outside CI), within the project's goals of 3 dB either way of convert's figures.
+The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 42.6, 39.2 and 40.2 dB at tt, ss_cold and ff_hot, -2.95, +1.18 and +1.37 dB from convert's figures, within the project's goals of 3 dB either way.
 
 Rows of the project's own configuration:
 
@@ -57,7 +57,7 @@ Rows of the project's own configuration:
 
 Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.6 codes/V at slow and hot and at fast and cold (outside runs on the sources of 6d2a454, extracted ring; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each (R21).
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 15,190 CPU s in the same CI run, 151.9 runs of the frozen first-cut yardstick (time20 took 100 s), and 14,225 CPU s, 143.0 runs, in the CI run of de5d8e8, which carried text changes only and ended the same way; the budget is 167 (design notes, CPU account). The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 15,229 CPU s in the same CI run, 157.8 runs of the frozen first-cut yardstick (time20 took 97 s), against a budget of 167 (design notes, CPU account). Two CI runs of the same circuits read 151.9 and 143.0 runs, so a count moves by several percent from run to run. The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 

@@ -48,7 +48,7 @@ The three sign-off corners are tt (typical, 1.2 V, 3.3 V, 27 C), ss_cold (slow, 
 
 ## Results
 
-Every figure comes from the CI run of commit be609f0 (`.ci/run` in a clean clone, 8 cores). The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure comes from the CI run of commit e2c0549 (`.ci/run` in a clean clone, 8 cores). The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -68,11 +68,11 @@ Every figure comes from the CI run of commit be609f0 (`.ci/run` in a clean clone
 | CKM and CKMB overlap (ps) | schematic | 30 max | 9.3 | 23.8 | 0 |
 | Encoder bench failures, every phase, wrap, bubble, overload, EN and reset case | RTL | 0 | 0 | | |
 | Encoder unknown outputs after reset | RTL | 0 | 0 | | |
-| Route violations, setup and hold slack at slow and fast, 5% derate (ns) | routed encoder | 0, 0 min, 0 min | 0, 0.175, 0.118 | | |
-| SNR at -1 dBFS in 15.6 MHz (dB), estimate with noise | model | 49 min | 51.3 | 48.9 | 52.0 |
-| SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 42.5 | 39.1 | 41.3 |
+| Route violations, setup and hold slack at slow and fast, 5% derate (ns) | routed encoder | 0, 0 min, 0 min | 0, 0.102, 0.063 | | |
+| SNR at -1 dBFS in 15.6 MHz (dB), estimate with noise | model | 49 min | 52.3 | 50.9 | 52.9 |
+| SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 42.6 | 40.0 | 41.4 |
 | Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -1.40 | -1.82 | -1.89 |
-| SNDR of the convert record in the model (dB) | model | | 48.4 | 34.1 | 37.8 |
+| SNDR of the convert record in the model, noiseless, from the transistor rings' start state (dB) | model | within 3 dB of the transistors' | 42.6 | 39.2 | 40.2 |
 
 The 128-sample SNDR record is a draw on the rings' start state, so its ss_cold figure stands only 0.03 dB above the row. At ss_cold one sampler output settled 1.65 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
 
@@ -92,9 +92,9 @@ One ring as drawn by `layout/ring.tcl` (vco_bias with its common-centroid starve
 
 ![model spectrum at ss_cold](model_spectrum.png)
 
-The model's output spectrum with the -1 dBFS tone at ss_cold, the worst corner for SNR (`scripts/plot_spectrum.py`, from the model bench at ss_cold on the sources of 8066d50, outside CI, SNR 48.91 dB). It is drawn from the same 16384 codes as the bench's `snr_db`, without a window. On its scale 0 dBFS is a sine of +-31 codes, the limits of CODE, so at the gain of ss_cold the tone lies at -13.4 dBFS. The harmonics in the band (the second at -61.6 dBFS and the third at -56.9 dBFS) count as neither signal nor noise.
+The model's output spectrum with the -1 dBFS tone at ss_cold, the worst corner for SNR (`scripts/plot_spectrum.py`, from the model bench at ss_cold in the CI run of e2c0549, SNR 50.94 dB). It is drawn from the same 16384 codes as the bench's `snr_db`, without a window. On its scale 0 dBFS is a sine of +-31 codes, the limits of CODE, so at the gain of ss_cold the tone lies at -13.4 dBFS. The harmonics in the band (the second at -61.7 dBFS and the third at -57.0 dBFS) count as neither signal nor noise.
 
-The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.5, 53.2 and 57.7 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 4 to 6 dB, mostly the ring bias's flicker noise (design notes, Real-number model).
+The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.5, 53.2 and 57.7 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 2.3 to 4.8 dB, mostly the ring bias's flicker noise and the stages' jitter (design notes, Real-number model and Stage jitter). At the slow and hot crossing (ss, 1.08 V, 3.0 V, 125 C) the model reads 46.7 dB (model bench outside CI on the sources of 9b14931).
 
 ## Power
 
@@ -104,8 +104,8 @@ The noise estimate, from .noise with flicker at each corner, is held in the mode
 | Two rings | 1.32 | extracted ring |
 | 32 samplers with their 30 fF output routes | 0.83 | schematic |
 | Clock buffer | 0.64 | schematic |
-| Macro, during conversion | 3.19 (limit 3.2) | `convert` at tt, extracted ring, CI run of be609f0 |
-| Encoder | 4.20 | routed encoder at the typical Liberty with the activity of the tt `convert` record replayed on the routed netlist (5.85 vectorless, QA and QB toggling on 0.75 of the cycles), flow bench outside CI on the sources of 13a4e0f |
+| Macro, during conversion | 3.19 (limit 3.2) | `convert` at tt, extracted ring, CI run of e2c0549 |
+| Encoder | 4.20 | routed encoder at the typical Liberty with the activity of the tt `convert` record replayed on the routed netlist (5.85 vectorless, QA and QB toggling on 0.75 of the cycles), CI run of e2c0549 |
 | Macro and encoder | 7.4 | sum of the two rows above |
 
 The split by block comes from the zero-input power run (`benches/outside/power.sp` with one current meter per block, outside CI on the sources of 6d2a454), which reads 3.21 mW in all. The encoder's power is 3.5 times its budget of 1.2 mW. Each of the 69 flip-flops clocked at 500 MHz reads about 32 uW even with its data still, so the budget cannot be met with this architecture. The row stands open.
@@ -128,7 +128,7 @@ The design starts from the standard-cell VCO converter with a back-gate VCO and 
 
 These stand in `signoff/pending` with their reasons:
 
-- The model's SNR at ss_cold, 48.9 dB against 49 dB, an estimate that carries the noise. Three attempts on the bias mirrors' flicker are recorded, and each stopped the drawn ring at ss_cold.
+- The model's SNR at the slow and hot crossing, 46.7 dB against 49 dB, outside CI. The sign-off corners meet the row.
 - The 45 dB stretch SNDR, which the model misses at every corner (39.1 to 42.5 dB).
 - The encoder's power of 4.20 mW against a budget of 1.2 mW.
 - Sampler settling at ss_cold (1.65 ns against 1.0 ns), a draw on metastability with three attempts recorded.
