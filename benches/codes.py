@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 import os
 import pathlib
-import shutil
-import subprocess
 import sys
-
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -19,21 +16,12 @@ MODEL_SAMPLES = 200
 
 def simulate(run):
     """Write the deck beside the corner's header and cells, and run it."""
-    deck = (ROOT / "benches" / "codes.sp").read_text().splitlines()
-    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk.parent))
-    lines = [deck[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    for line in deck[1:]:
-        if line.startswith(".include "):
-            line = ".include " + str((ROOT / "benches" / line.split()[1]).resolve())
-        lines.append(line)
-    (run / "codes.sp").write_text("\n".join(lines) + "\n")
-    shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", run / ".spiceinit")
-    with open(run / "ngspice.log", "w") as log:
-        job = subprocess.run(["ngspice", "-b", "codes.sp"], cwd=run, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (run / "ngspice.log").read_text(errors="replace")
-    if job.returncode != 0 or "Error" in text or not (run / "codes.raw").exists():
-        raise SystemExit(f"codes: ngspice failed, see {run / 'ngspice.log'}")
+    try:
+        curves.simulate(run, "codes", "\n".join(curves.bench_deck("codes.sp")) + "\n")
+    except curves.CurveError as error:
+        raise SystemExit(f"codes: {error}")
+    if not (run / "codes.raw").exists():
+        raise SystemExit(f"codes: ngspice wrote no codes.raw, see {run / 'codes.log'}")
 
 
 def staircase():

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from traphos import phases  # noqa: E402
+from traphos import model, phases  # noqa: E402
 
 STA_TCL = ROOT / "benches" / "flow_sta.tcl"
 RECORD = ROOT / "tests" / "cases" / "convert_tt_words.txt"
@@ -180,15 +180,11 @@ def record_words(path):
     return [(int(a @ weights), int(b @ weights)) for a, b in zip(words_a, words_b)]
 
 
-def bits(word):
-    return np.array([(word >> i) & 1 for i in range(phases.STAGES)])
-
-
 def expected_outputs(words):
     """CODE and OVR for each pair of successive words, as the README defines them."""
     try:
-        advance_a = phases.advances([phases.phase(bits(a)) for a, _ in words])
-        advance_b = phases.advances([phases.phase(bits(b)) for _, b in words])
+        advance_a = phases.advances([phases.phase(model.bits(a)) for a, _ in words])
+        advance_b = phases.advances([phases.phase(model.bits(b)) for _, b in words])
     except phases.DecodeError as error:
         raise FlowError(f"replay record: {error}")
     expected = []

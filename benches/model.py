@@ -113,9 +113,9 @@ def noise_terms(run, vdd, frequency):
     The transconductor's differential noise enters both rings as input. Each ring's
     bias adds its own input-referred noise, the larger of its VBP and VBN paths with
     the transconductor's share taken out. One stage's output noise at its switching
-    point, above the transition band, gives the jitter of each transition, and the transitions of a sample add up
-    as a random walk of the phase. The stage's bias is filtered, so its noise is the
-    stage's own.
+    point, above the transition band, gives the jitter of each transition, and the
+    transitions of a sample add up as a random walk of the phase. The stage's bias is
+    filtered, so its noise is the stage's own.
     """
     deck = NOISE_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
     curves.simulate(run, "noise", deck)
@@ -128,7 +128,7 @@ def noise_terms(run, vdd, frequency):
     bias_density = noise.own_density(vbp_density, vbn_density, gm_density)
     # Only the stage noise above the transition band is jitter. Below it the stage's own
     # current drifts, and the ring averages that over its 32 edges (design notes,
-    # Real-number model).
+    # Stage jitter).
     stage_rms = noise.band_rms(stage_f, stage_density, noise.transition_band(frequency), stage_f[-1])
     print(f"note: stage noise over the whole band {noise.band_rms(stage_f, stage_density, stage_f[0], stage_f[-1]) * 1e3:.4f} mV")
     transition_jitter, sample_jitter = noise.ring_jitter(stage_rms, vdd, frequency, SAMPLE_RATE)
@@ -162,18 +162,8 @@ def start_state(run):
     the pin, so each ring's phase is read that much after START_SET. The whole code
     read at the first sampling edge must agree with the word its samplers hold.
     """
-    deck = (ROOT / "benches" / "convert.sp").read_text().splitlines()
-    lines = [deck[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    for line in deck[1:]:
-        if line.startswith(".control"):
-            break
-        if line.startswith(".include "):
-            target = (ROOT / "benches" / line.split()[1]).resolve()
-            # the run's netlist already holds the extracted ring
-            if target.name == "ring.spice":
-                continue
-            line = f".include {target}"
-        lines.append(line)
+    deck = curves.bench_deck("convert.sp")
+    lines = deck[:next(k for k, line in enumerate(deck) if line.startswith(".control"))]
     loops = {ring: [f"xdut.{name}" for name in phases.loop_names(f"p{ring}", f"n{ring}")] for ring in "ab"}
     outputs = [f"q{ring}{i}" for ring in "ab" for i in range(phases.STAGES)]
     saved = ["clk", "vdd", "xdut.ckm0", "xdut.ckm2"] + loops["a"] + loops["b"] + outputs

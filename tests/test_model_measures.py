@@ -182,3 +182,23 @@ def test_record_with_rows_missing_fails(tmp_path):
     (tmp_path / "record.txt").write_text("1.000000e-09 5555 5555 0\n")
     with pytest.raises(model.ModelError):
         model.read_record(tmp_path / "record.txt", 2)
+
+
+def test_bench_deck_takes_the_run_cells_and_drops_the_ring(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    lines = curves.bench_deck("convert.sp")
+    root = pathlib.Path(curves.__file__).resolve().parents[1]
+    assert lines[0].startswith("* Traphos convert")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    includes = [line.split()[1] for line in lines if line.startswith(".include ")]
+    assert str(root / "spice" / "traphos.spice") in includes
+    assert str(root / "benches" / "fixture.spice") in includes
+    assert not any(include.endswith("ring.spice") for include in includes)
+
+
+def test_bench_deck_of_a_missing_deck_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    with pytest.raises(OSError):
+        curves.bench_deck("absent.sp")

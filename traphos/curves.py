@@ -84,6 +84,22 @@ def deck(title, levels):
     return "\n".join(lines) + "\n"
 
 
+def bench_deck(name):
+    """Lines of a macro deck in benches/ with the corner's header and cells first and its
+    own includes made absolute. Its include of the ring is left out, as the run's cells
+    already hold the ring that the corner asks for."""
+    deck = (ROOT / "benches" / name).read_text().splitlines()
+    lines = [deck[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    for line in deck[1:]:
+        if line.startswith(".include "):
+            target = (ROOT / "benches" / line.split()[1]).resolve()
+            if target == ROOT / "spice" / "ring.spice":
+                continue
+            line = f".include {target}"
+        lines.append(line)
+    return lines
+
+
 def simulate(run, name, text):
     """Run one ngspice deck in the run folder, failing on any error."""
     run = pathlib.Path(run)

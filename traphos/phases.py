@@ -116,13 +116,17 @@ def majority(z):
     return ((np.roll(z, 1) + z + np.roll(z, -1)) >= 2).astype(int)
 
 
-def phase(q_bits):
-    """Ring phase 0..31 from 16 sampler bits, after bubble correction."""
-    z = majority(thermometer(q_bits))
+def boundary(z):
+    """Position of the last 1 before the single 1-to-0 boundary of a circular word."""
     falls = np.nonzero((z == 1) & (np.roll(z, -1) == 0))[0]
     if falls.size != 1:
         raise DecodeError(f"{falls.size} boundaries in {''.join(map(str, z))}")
     return int(falls[0])
+
+
+def phase(q_bits):
+    """Ring phase 0..31 from 16 sampler bits, after bubble correction."""
+    return boundary(majority(thermometer(q_bits)))
 
 
 def phase_at(time, loop_waves, level, instant, window=3e-9):
@@ -141,11 +145,7 @@ def phase_at(time, loop_waves, level, instant, window=3e-9):
 
     def code(moment):
         values = [np.interp(moment, time, wave) for wave in loop_waves]
-        z = majority(loop_levels(values, level) ^ (np.arange(CODES) % 2))
-        falls = np.nonzero((z == 1) & (np.roll(z, -1) == 0))[0]
-        if falls.size != 1:
-            raise DecodeError(f"{falls.size} boundaries in the loop at {moment:g} s")
-        return int(falls[0])
+        return boundary(majority(loop_levels(values, level) ^ (np.arange(CODES) % 2)))
 
     present = code(0.5 * (before[-1] + after[0]))
     if code(0.5 * (before[-2] + before[-1])) != (present - 1) % CODES:
