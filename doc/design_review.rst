@@ -6,7 +6,8 @@ it on paper and kept only faults that a failing case could show (R1 to R10). A s
 reading of the plan added cases C1 to C5. Once the first cut converted at tt, a review
 of its netlists, benches and results, with runs outside CI, added R11 to R19, and the
 work on the drawn ring added X1 to X3. A review of the drawn ring, with runs outside CI,
-added R20 to R25. Each finding is listed below with its failing
+added R20 to R25. The work on the model and on the encoder's power added X4 to X6,
+each a case worked through while the change was made, not an independent review. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -327,3 +328,33 @@ Findings
      - ``tune`` at ss_cold on the finger-by-finger netlist outside CI: 17.3 codes/V
        against 18.7 merged (design notes, Extracted ring in the macro benches).
        Pending: extraction_fingers.
+   * - X4
+     - A clock gate on the encoder's seven control flops, enabled by VALID low, gives
+       those flops a short clock pulse if VALID clears while CLK is high, and the flow
+       read the gate's enable as clock insertion delay (2.48 ns).
+     - Serious
+     - The enable is latched while CLK is low, and EN low clears VALID asynchronously,
+       which opens the gate for the next rising edge. The flow reads the insertion delay
+       from the clock network's latency report (design notes, Encoder flow, Power).
+     - ``encoder`` (EN toggles with CLK running and with CLK stopped, resets), ``reset``,
+       and ``flow`` (setup and hold at slow and fast, and the tt record replayed on the
+       routed netlist against the Python decoder) in every CI run.
+   * - X5
+     - The model took the jitter of each transition from one stage's noise at its
+       switching point over 1 kHz to 10 GHz, which at the slow and hot crossing read
+       45 ps a transition and an SNR of 21.2 dB.
+     - Serious
+     - Only the stage noise above 32 f / (2 pi^2), the band that acts during one stage
+       delay, counts as jitter (design notes, Stage jitter).
+     - The unit test of ``noise.transition_band`` on a white current into 20 fF, and
+       ``model`` at every corner. The slow and hot crossing outside CI reads 46.7 dB
+       (pending: snr_crossing).
+   * - X6
+     - The model started its rings at phase 15 when EN rose, about 8 codes from where the
+       transistor rings stood at the first sample, so its convert record could not be
+       compared with the transistors'.
+     - Serious
+     - The model bench reads both rings' phases from a short run of ``convert``'s deck
+       and sets the model to them (design notes, Convert record and start state).
+     - The three convert goals in every CI run, and the unit tests of
+       ``phases.phase_at``.
