@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import os
 import pathlib
+import shutil
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -15,13 +17,18 @@ MODEL_SAMPLES = 200
 
 
 def simulate(run):
-    """Write the deck beside the corner's header and cells, and run it."""
-    try:
-        curves.simulate(run, "codes", "\n".join(curves.bench_deck("codes.sp")) + "\n")
-    except curves.CurveError as error:
-        raise SystemExit(f"codes: {error}")
-    if not (run / "codes.raw").exists():
-        raise SystemExit(f"codes: ngspice wrote no codes.raw, see {run / 'codes.log'}")
+    """Write the deck beside the corner's header and cells, and run it.
+
+    The log keeps the name ngspice.log, which the CPU account reads."""
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk.parent))
+    (run / "codes.sp").write_text("\n".join(curves.bench_deck("codes.sp")) + "\n")
+    shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", run / ".spiceinit")
+    with open(run / "ngspice.log", "w") as log:
+        job = subprocess.run(["ngspice", "-b", "codes.sp"], cwd=run, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / "ngspice.log").read_text(errors="replace")
+    if job.returncode != 0 or "Error" in text or not (run / "codes.raw").exists():
+        raise SystemExit(f"codes: ngspice failed, see {run / 'ngspice.log'}")
 
 
 def staircase():
