@@ -57,7 +57,7 @@ Rows of the project's own configuration:
 
 Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.6 codes/V at slow and hot and at fast and cold (outside runs on the sources of 6d2a454, extracted ring; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each (R21).
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 15,229 CPU s in the same CI run, 157.8 runs of the frozen first-cut yardstick (time20 took 97 s), against a budget of 167 (design notes, CPU account). Two CI runs of the same circuits read 151.9 and 143.0 runs, so a count moves by several percent from run to run. The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 15,229 CPU s in the same CI run, 157.8 runs of the frozen first-cut yardstick (time20 took 97 s), and 17,414 CPU s, 137.3 runs (time20 127 s), in the CI run of a496f9b, the last whole run, which gave the same figures; the budget is 167 (design notes, CPU account). Two CI runs of the same circuits read 151.9 and 143.0 runs, so a count moves by several percent from run to run. The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 
