@@ -53,10 +53,13 @@ build/extracted/ring_merged.spice: build/gds/ring.gds $(NETLISTS) scripts/merge_
 # Verilator builds the encoder bench with its own optimisation flags (no -march).
 rtl: build/rtl/encoder/Vencoder build/rtl/reset/encoder_reset.vvp
 
-build/rtl/encoder/Vencoder: rtl/encoder.sv benches/encoder/bench.cpp
+# The bench compares the encoder with the model's decode, both in one build.
+ENCODER_BENCH = rtl/encoder.sv model/traphos_decode.sv benches/encoder/encoder_pair.sv benches/encoder/bench.cpp
+
+build/rtl/encoder/Vencoder: $(ENCODER_BENCH)
 	@mkdir -p $(@D)
-	verilator --cc --exe --build -j 2 -Wall --top-module encoder --Mdir $(@D) -o Vencoder \
-	  rtl/encoder.sv benches/encoder/bench.cpp > $(@D)/build.log 2>&1 \
+	verilator --cc --exe --build -j 2 -Wall --top-module encoder_pair --Mdir $(@D) -o Vencoder \
+	  $(ENCODER_BENCH) > $(@D)/build.log 2>&1 \
 	  || { cat $(@D)/build.log; rm -f $@; exit 1; }
 
 build/rtl/reset/encoder_reset.vvp: rtl/encoder.sv benches/encoder/reset.sv

@@ -62,7 +62,7 @@ def main():
     window = (time >= falls[0]) & (time <= falls[-1])
     supply = -(rawfile.voltage(data, "vdd") * data["i(vdd)"] + rawfile.voltage(data, "vddh") * data["i(vddh)"])
     power = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"note: power during conversion {power * 1e3:.4f} mW")
 
     if errors:
         raise SystemExit("convert: the record could not be decoded, so no SNDR is given")

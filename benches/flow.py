@@ -36,10 +36,12 @@ WINDOW_FROM = 16
 RECORD_SCOPE = "replay/dut"
 
 # SAMPLER TIMING
-# Latest settling and earliest change of QA and QB after the falling edge of CLK, from
-# the transistor runs: ss_cold stands for the slow Liberty and ff_hot for the fast one.
+# Latest settling and earliest change of QA and QB after the falling edge of CLK. The
+# slow corner takes the port table's 1.0 ns of settling rather than the 0.83 ns that
+# ss_cold reads, because the sampler bench at ss with bcs settles later still. The
+# earliest changes are the transistor runs' at ff_hot.
 SAMPLER = {
-    "slow": {"settle_ns": 0.83, "hold_ns": 0.2},
+    "slow": {"settle_ns": 1.0, "hold_ns": 0.2},
     "fast": {"settle_ns": 0.41, "hold_ns": 0.2},
 }
 

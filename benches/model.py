@@ -208,7 +208,7 @@ def tone_codes(binary, run, name, dbfs, table, noise):
     frequency = TONE_BIN * SAMPLE_RATE / RECORD
     record = model.simulate(binary, run, name, table, WARM_UP + RECORD + 1, tone=(amplitude, frequency, 0.0), noise=noise)
     first = record[0][WARM_UP]
-    return model.codes_from(record, first, RECORD)
+    return model.codes_from(record, first, RECORD), model.multi_boundary_words(record)
 
 
 def main():
@@ -231,14 +231,18 @@ def main():
     start = start_state(run)
 
     # FIGURES WITH AND WITHOUT NOISE
+    multi_boundary = 0
     for noisy in (False, True):
         rows_used = rows if noisy else None
         suffix = "" if noisy else "_noiseless"
-        codes = tone_codes(binary, run, "tone_1dbfs" + suffix, -1.0, table, rows_used)
+        codes, count = tone_codes(binary, run, "tone_1dbfs" + suffix, -1.0, table, rows_used)
+        multi_boundary += count
         snr = spectrum.snr_db(codes, TONE_BIN, BAND_BINS)
-        codes = tone_codes(binary, run, "tone_6dbfs" + suffix, -6.0, table, rows_used)
+        codes, count = tone_codes(binary, run, "tone_6dbfs" + suffix, -6.0, table, rows_used)
+        multi_boundary += count
         sndr = spectrum.sndr_db(codes, TONE_BIN, BAND_BINS)
         record = model.simulate(binary, run, "convert" + suffix, table, 200, tone=(0.2, CONVERT_FREQUENCY, CONVERT_DELAY), noise=rows_used, start=(START_SET, *start))
+        multi_boundary += model.multi_boundary_words(record)
         codes = model.codes_from(record, CONVERT_FIRST, CONVERT_SAMPLES)
         convert_sndr = spectrum.sndr_db(codes, 1, 4)
         # The transistors' transient carries no device noise, so the model's convert
@@ -250,6 +254,7 @@ def main():
         else:
             print(f"note: without noise, snr {snr:.3f} dB, sndr {sndr:.3f} dB")
             print(f"convert_sndr_db = {convert_sndr:.3f}")
+    print(f"multi_boundary_words = {multi_boundary}")
 
 
 if __name__ == "__main__":

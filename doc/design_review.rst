@@ -7,7 +7,9 @@ reading of the plan added cases C1 to C5. Once the first cut converted at tt, a 
 of its netlists, benches and results, with runs outside CI, added R11 to R19, and the
 work on the drawn ring added X1 to X3. A review of the drawn ring, with runs outside CI,
 added R20 to R25. The work on the model and on the encoder's power added X4 to X6,
-each a case worked through while the change was made, not an independent review. Each finding is listed below with its failing
+each a case worked through while the change was made, not an independent review. A
+review of the model, the encoder and the gain work, with runs outside CI, added R26 to
+R33. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -358,3 +360,69 @@ Findings
        and sets the model to them (design notes, Convert record and start state).
      - The three convert goals in every CI run, and the unit tests of
        ``phases.phase_at``.
+   * - R26
+     - The power row was read from ``convert`` at one input. At 0 V the macro drew
+       3.209 mW from VDD and VDDH at tt, and the 10 uA of IBIAS from its own bench
+       source (33 uW) was counted nowhere.
+     - Serious
+     - The ``power`` bench converts DC inputs of -0.4, 0 and +0.4 V at tt, each held
+       until the ring bias has settled, and the row reads the largest average, IBIAS's
+       source included (design notes, Power bench). The design target is 3.0 mW.
+     - ``power`` at tt in every CI run. POWER_FIGURE
+   * - R27
+     - The SNR row failed at the specification's worst corner: at slow process, 1.08 V,
+       3.0 V and 125 C the ring reads 13.3 codes/V and the model 46.67 dB.
+     - Serious
+     - The model rows are locked there too (``snr_slow_hot``, ``sndr_slow_hot``). A ring
+       with more slope and less spread is the fix, and it is the next stage of the
+       design.
+     - ``model`` at slow and hot in every CI run. SLOW_HOT_FIGURE
+   * - R28
+     - ``convert`` at ss_cold met its row by 0.03 dB, and one EN rise time in four
+       missed it, on a netlist that reads the ring about 8% fast.
+     - Serious
+     - The gain of R27 and a ring netlist within 2% of the finger-by-finger extraction.
+     - Open, with R27 (pending: conversion_gain, extraction_fingers).
+   * - R29
+     - The encoder bench checked the RTL against a decoder written in C++, and the
+       model's own decode had no overload rule and stopped on a word with two
+       boundaries, so in overload the model and the encoder differed by up to 31 codes.
+     - Serious
+     - One decode. The model's decode (``model/traphos_decode.sv``) takes the encoder's
+       overload clamp, OVR and VALID, and ORs the indices of several boundaries as the
+       fat tree does, counting such words (design notes, One decode). The encoder bench
+       runs the RTL and that decode in one Verilator build and compares CODE, OVR and
+       VALID cycle by cycle. The C++ decoder is gone.
+     - ``encoder`` with the planted majority fault and the replay of the tt convert
+       record, and ``model`` at every corner, in every CI run. DECODE_FIGURE
+   * - R30
+     - The noise deck's stage carries neither the next stage's gates nor the drawn
+       wiring, and the slew in the jitter estimate is assumed.
+     - Minor
+     - Load the noise stage as a ring node and measure the slew from the loop nodes, for
+       the next ring.
+     - Open, with the next ring.
+   * - R31
+     - The flow constrained QA and QB at 0.83 ns at slow, where the port table promises
+       1.0 ns and the sampler bench at ss with bcs reads 1.10 ns.
+     - Minor
+     - The slow corner is constrained at 1.0 ns. A metastable sampler is the stage at the
+       phase boundary, so either value is a valid word (design notes, Metastability at
+       ss_cold).
+     - ``flow`` in every CI run. FLOW_FIGURE
+   * - R32
+     - CODE's latency was given as four rising edges, README showed power and SNR met,
+       and the datasheet's open items gave another range for the stretch SNDR than its
+       table.
+     - Minor
+     - CODE is registered on the third rising edge after the edge that registers QA
+       and QB (README, datasheet and LATENCY's comment). README and the datasheet
+       follow the locked rows and the CI run.
+     - Read in the README and the datasheet against the CI run.
+   * - R33
+     - The circuit converts a -1 dBFS tone 5 to 10 dB worse than its model and than an
+       ideal quantizer built from its own curves.
+     - Serious
+     - Find the mechanism one candidate at a time, then remove it or carry it in the
+       model.
+     - Open, with the next ring.

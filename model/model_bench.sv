@@ -15,14 +15,15 @@ module model_bench;
     string path;
 
     real vin;
-    logic clk, en;
+    logic clk, en, rst_n;
     logic [15:0] qa, qb;
     logic signed [5:0] code;
+    logic ovr, valid;
 
     traphos_model #(.POLE_NS(`POLE_NS)) dut (
         .VDD(1.2), .VDDH(3.3), .VSS(0.0),
         .INP(1.0 + vin / 2), .INN(1.0 - vin / 2), .IBIAS(10e-6),
-        .EN(en), .CLK(clk), .QA(qa), .QB(qb), .CODE(code)
+        .EN(en), .RST_N(rst_n), .CLK(clk), .QA(qa), .QB(qb), .CODE(code), .OVR(ovr), .VALID(valid)
     );
 
     function automatic real input_at(input real seconds);
@@ -69,8 +70,9 @@ module model_bench;
         if (out == 0) $fatal(1, "bench: cannot open %s", path);
     end
 
-    // INPUT, CLOCK AND ENABLE
+    // INPUT, CLOCK, RESET AND ENABLE
     // CLK rises at 0 and falls at 1 ns in each 2 ns period, EN rises at 2 ns, as in the macro benches.
+    // RST_N is released on the first falling edge, before EN rises.
     always begin
         #(10.0);
         vin = input_at($realtime * 1e-12);
@@ -80,7 +82,9 @@ module model_bench;
         vin = 0.0;
         clk = 1'b0;
         en = 1'b0;
-        #(2000.0) en = 1'b1;
+        rst_n = 1'b0;
+        #(1000.0) rst_n = 1'b1;
+        #(1000.0) en = 1'b1;
     end
 
     always begin
@@ -104,12 +108,13 @@ module model_bench;
 
     // RECORD
     // Each row is written 100 ps after the rising edge that decodes it: the time of the
-    // sampling edge (s), QA, QB and CODE.
+    // sampling edge (s), QA, QB, CODE and the count of ring words the decode has read
+    // with more than one boundary so far.
     int written = 0;
     always @(posedge clk) begin
         #(100.0);
         if ($realtime > 2000.0) begin
-            $fwrite(out, "%.6e %h %h %0d\n", ($realtime - 1100.0) * 1e-12, qa, qb, code);
+            $fwrite(out, "%.6e %h %h %0d %0d\n", ($realtime - 1100.0) * 1e-12, qa, qb, code, dut.decode.multi_boundary_words);
             written++;
             if (written == samples) begin
                 $fclose(out);

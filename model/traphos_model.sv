@@ -13,10 +13,13 @@ module traphos_model #(
     input  real               INN,
     input  real               IBIAS,
     input  logic              EN,
+    input  logic              RST_N,
     input  logic              CLK,
     output logic [15:0]       QA,
     output logic [15:0]       QB,
-    output logic signed [5:0] CODE
+    output logic signed [5:0] CODE,
+    output logic              OVR,
+    output logic              VALID
 );
 
     localparam int STAGES = 16;
@@ -146,6 +149,11 @@ module traphos_model #(
         for (int i = 0; i < STAGES; i++) sampler_word[i] = w[i] ^ i[0];
     endfunction
 
+    initial begin
+        QA = sampler_word(PRESET);
+        QB = sampler_word(PRESET);
+    end
+
     always @(negedge CLK) begin
         if (EN && noise_rows > 0) begin
             phase_a += jitter_a[sample % noise_rows];
@@ -159,42 +167,9 @@ module traphos_model #(
     end
 
     // DECODE
-    // Thermometer word, circular three-input majority, last 1 before the boundary.
-    function automatic int decode(input logic [15:0] q);
-        logic [CODES-1:0] z, m;
-        int found, position;
-        for (int i = 0; i < STAGES; i++) begin
-            z[i] = q[i] ^ i[0];
-            z[i + STAGES] = ~(q[i] ^ i[0]);
-        end
-        for (int k = 0; k < CODES; k++)
-            m[k] = (32'(z[(k + CODES - 1) % CODES]) + 32'(z[k]) + 32'(z[(k + 1) % CODES])) >= 2;
-        found = 0;
-        position = 0;
-        for (int k = 0; k < CODES; k++)
-            if (m[k] && !m[(k + 1) % CODES]) begin
-                found++;
-                position = k;
-            end
-        return found == 1 ? position : -1;
-    endfunction
-
-    int last_a, last_b, now_a, now_b;
-    initial begin
-        last_a = 15;
-        last_b = 15;
-        QA = sampler_word(PRESET);
-        QB = sampler_word(PRESET);
-        CODE = 0;
-    end
-
-    always @(posedge CLK) begin
-        now_a = decode(QA);
-        now_b = decode(QB);
-        if (now_a < 0 || now_b < 0) $fatal(1, "model: undecodable sampler word at %0t", $time);
-        CODE <= 6'(((now_a - last_a + CODES) % CODES) - ((now_b - last_b + CODES) % CODES));
-        last_a = now_a;
-        last_b = now_b;
-    end
+    traphos_decode decode (
+        .clk(CLK), .rst_n(RST_N), .en(EN), .qa(QA), .qb(QB),
+        .code(CODE), .ovr(OVR), .valid(VALID), .multi_boundary_words()
+    );
 
 endmodule

@@ -11,14 +11,15 @@ module encoder (
     output logic             ovr
 );
 
-  localparam int LATENCY = 4;          // rising edges from the one that registers QA/QB to the one that registers CODE
+  localparam int LATENCY = 4;          // rising edges from registering a word to the CODE that pairs it with the next word
   localparam int STARTUP_SAMPLES = 10; // 20 ns of ring start-up after EN rises
   localparam logic [4:0] OVERLOAD_CODES = 5'd3;
   localparam logic signed [5:0] FULL_CODE = 6'sd31;
 
-  // The synchroniser's second flop rises on edge m. The first word sampled 20 ns after
-  // EN rose is registered on edge m + STARTUP_SAMPLES at the latest, and the code that
-  // pairs it with the next word leaves the pipeline LATENCY edges later.
+  // CODE is registered on the third rising edge after the edge that registers its
+  // second word, so it leaves LATENCY edges after the first. The synchroniser's second
+  // flop rises on edge m, and the first word sampled 20 ns after EN rose is registered
+  // on edge m + STARTUP_SAMPLES at the latest.
   localparam int VALID_EDGE = STARTUP_SAMPLES + LATENCY;
 
   // PHASE OF ONE RING

@@ -11,7 +11,8 @@ SPEC = importlib.util.spec_from_file_location("encoder_run", ROOT / "benches/enc
 encoder_run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(encoder_run)
 
-# Ring A at phases 0, 10, 20 and ring B at 20, 31, 1, each word written bit 15 first
+# Ring A at phases 0, 10, 20 and ring B at 20, 31, 1, each word written bit 15 first.
+# Ring B's second advance of 2 codes is overload, which clamps towards ring A.
 RECORD = """# test record
 1010101010101011 0101010101001010
 1010110101010101 1010101010101010
@@ -29,12 +30,12 @@ def test_known_record(tmp_path):
     words_a, words_b = encoder_run.read_words(write(tmp_path, RECORD))
     assert [phases.phase(word) for word in words_a] == [0, 10, 20]
     assert [phases.phase(word) for word in words_b] == [20, 31, 1]
-    assert list(encoder_run.replay_codes(write(tmp_path, RECORD))) == [-1, 8]
+    assert list(encoder_run.replay_codes(write(tmp_path, RECORD))) == [-1, 31]
 
 
 def test_rings_swapped_reverse_the_sign(tmp_path):
     swapped = "\n".join(" ".join(line.split()[::-1]) for line in RECORD.splitlines()[1:])
-    assert list(encoder_run.replay_codes(write(tmp_path, swapped))) == [1, -8]
+    assert list(encoder_run.replay_codes(write(tmp_path, swapped))) == [1, -31]
 
 
 def test_bit_order(tmp_path):

@@ -87,7 +87,7 @@ def test_flow_constraints_fold_both_duty_cases():
     # 55% duty to setup and the 0.9 ns high phase of 45% duty to hold.
     sdc = flow.flow_constraints()
     assert "-waveform {0 1.000}" in sdc
-    assert delays(sdc) == {"max": pytest.approx(0.93), "min": pytest.approx(0.1)}
+    assert delays(sdc) == {"max": pytest.approx(1.1), "min": pytest.approx(0.1)}
 
 
 # RECORD REPLAY

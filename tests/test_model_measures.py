@@ -148,19 +148,27 @@ def record_of(phases_a, phases_b, codes=None):
     times = 1e-9 + 2e-9 * np.arange(len(phases_a))
     if codes is None:
         codes = np.concatenate([[0], phases.output_codes(phases_a, phases_b)])
-    return times, np.array([word(p) for p in phases_a]), np.array([word(p) for p in phases_b]), np.array(codes)
+    counts = np.zeros(len(phases_a), dtype=int)
+    return times, np.array([word(p) for p in phases_a]), np.array([word(p) for p in phases_b]), np.array(codes), counts
 
 
 def test_codes_from_decodes_with_wraps():
-    record = record_of([15, 30, 13, 28], [15, 18, 21, 24])
-    # ring A advances 15 each sample across the wrap, ring B 3
-    assert list(model.codes_from(record, 2e-9, 2)) == [12, 12]
-    assert list(model.codes_from(record, 0.0, 3)) == [12, 12, 12]
+    record = record_of([15, 30, 13, 28], [15, 19, 23, 27])
+    # ring A advances 15 each sample across the wrap, ring B 4
+    assert list(model.codes_from(record, 2e-9, 2)) == [11, 11]
+    assert list(model.codes_from(record, 0.0, 3)) == [11, 11, 11]
 
 
 def test_codes_from_swapped_rings_reverse_the_sign():
-    record = record_of([15, 18, 21, 24], [15, 30, 13, 28])
-    assert list(model.codes_from(record, 0.0, 3)) == [-12, -12, -12]
+    record = record_of([15, 19, 23, 27], [15, 30, 13, 28])
+    assert list(model.codes_from(record, 0.0, 3)) == [-11, -11, -11]
+
+
+def test_codes_from_takes_the_overload_clamp():
+    # ring B advances 3 codes, so the model's CODE must read full scale towards ring A
+    assert list(model.codes_from(record_of([15, 30, 13], [15, 18, 21], codes=[0, 31, 31]), 0.0, 2)) == [31, 31]
+    with pytest.raises(model.ModelError):
+        model.codes_from(record_of([15, 30, 13], [15, 18, 21], codes=[0, 12, 12]), 0.0, 2)
 
 
 def test_codes_from_refuses_a_model_code_that_disagrees():
@@ -179,7 +187,24 @@ def test_garbled_record_fails():
 
 
 def test_record_with_rows_missing_fails(tmp_path):
-    (tmp_path / "record.txt").write_text("1.000000e-09 5555 5555 0\n")
+    (tmp_path / "record.txt").write_text("1.000000e-09 5555 5555 0 0\n")
+    with pytest.raises(model.ModelError):
+        model.read_record(tmp_path / "record.txt", 2)
+
+
+def test_record_carries_the_multi_boundary_count(tmp_path):
+    (tmp_path / "record.txt").write_text("1.000000e-09 5555 5555 0 0\n3.000000e-09 5555 5555 0 2\n")
+    assert model.multi_boundary_words(model.read_record(tmp_path / "record.txt", 2)) == 2
+
+
+@pytest.mark.parametrize("rows", [
+    "1.000000e-09 5555 5555 0\n3.000000e-09 5555 5555 0\n",
+    "1.000000e-09 5555 5555 0 3\n3.000000e-09 5555 5555 0 1\n",
+    "1.000000e-09 5555 5555 0 0\n3.000000e-09 5555 5555 0 x\n",
+    "1.000000e-09 5555 5555 0 0\n3.000000e-09 556a 55zz 0 0\n",
+])
+def test_record_with_a_bad_row_fails(tmp_path, rows):
+    (tmp_path / "record.txt").write_text(rows)
     with pytest.raises(model.ModelError):
         model.read_record(tmp_path / "record.txt", 2)
 

@@ -78,6 +78,37 @@ def test_advance_wraps_modulo_32():
     assert list(phases.advances([30, 2, 2, 31])) == [4, 0, 29]
 
 
+def test_codes_in_range_are_the_difference():
+    # ring A advances 9 then 30 across the wrap, ring B 4 then 25
+    assert phases.output_codes([28, 5, 3], [10, 14, 7]).tolist() == [5, 5]
+
+
+@pytest.mark.parametrize("starved, sign", [("a", -1), ("b", +1)])
+@pytest.mark.parametrize("advance", [0, 1, 2, 3])
+def test_overload_clamps_towards_the_faster_ring(starved, sign, advance):
+    slow = [5, (5 + advance) % 32, (5 + 2 * advance) % 32]
+    fast = [9, 29, 17]  # 20 codes a sample, across the wrap
+    phase_a, phase_b = (slow, fast) if starved == "a" else (fast, slow)
+    assert phases.output_codes(phase_a, phase_b).tolist() == [sign * 31, sign * 31]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_four_codes_is_not_overload(order):
+    rings = ([5, 9, 13], [9, 29, 17])
+    codes = phases.output_codes(*(rings if order == 0 else rings[::-1]))
+    assert codes.tolist() == ([-16, -16] if order == 0 else [16, 16])
+
+
+def test_both_rings_starved_equally_read_zero():
+    assert phases.output_codes([7, 9, 9], [20, 22, 22]).tolist() == [0, 0]
+    assert phases.output_codes([7, 7], [7, 7]).tolist() == [0]
+
+
+def test_overload_on_one_sample_leaves_its_neighbours():
+    # ring B stalls for one sample only
+    assert phases.output_codes([0, 20, 8, 28], [0, 10, 11, 21]).tolist() == [10, 31, 10]
+
+
 def test_crossings_of_a_sine():
     time = np.linspace(0, 1e-6, 20001)
     wave = np.sin(2 * np.pi * 3e6 * time)
@@ -283,3 +314,17 @@ def test_level_phases_refuses_another_input():
         phases.level_phases(time, clock, vin, qa, qb, 1.2, 0.2, 0.5e-9, 3, 0.01)
     with pytest.raises(phases.DecodeError):
         phases.level_phases(time, clock, vin, qa, qb, 1.2, -0.2, 0.5e-9, 40, 0.01)
+
+
+# OVERLOAD RULE
+def test_output_codes_clamp_towards_the_faster_ring():
+    # ring A advances 20, 2 then 10; ring B 10, 12 then 3
+    codes = phases.output_codes([0, 20, 22, 0], [0, 10, 22, 25])
+    assert list(codes) == [10, -31, 31]
+
+
+def test_output_codes_clamp_in_both_orders_and_equal():
+    assert list(phases.output_codes([0, 3], [0, 20])) == [-31]
+    assert list(phases.output_codes([0, 20], [0, 3])) == [31]
+    assert list(phases.output_codes([0, 2], [0, 2])) == [0]
+    assert list(phases.output_codes([0, 4], [0, 30])) == [-26]

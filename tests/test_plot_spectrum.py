@@ -31,7 +31,7 @@ def tone_record(path, codes):
         word_a = sum(bit << i for i, bit in enumerate(phases.word_for_phase(a)))
         word_b = sum(bit << i for i, bit in enumerate(phases.word_for_phase(b)))
         code = 0 if index == 0 else output[index - 1]
-        rows.append(f"{1e-9 + 2e-9 * index:.6e} {word_a:04x} {word_b:04x} {code}")
+        rows.append(f"{1e-9 + 2e-9 * index:.6e} {word_a:04x} {word_b:04x} {code} 0")
     path.write_text("\n".join(rows) + "\n")
     return path
 
@@ -74,8 +74,8 @@ def test_record_skips_warm_up(tmp_path):
 def test_code_column_disagreeing_fails(tmp_path):
     path = tone_record(tmp_path / "tone_1dbfs.txt", np.round(sine(4.0, 127)).astype(int))
     lines = path.read_text().splitlines()
-    time, word_a, word_b, code = lines[WARM_UP + 100].split()
-    lines[WARM_UP + 100] = f"{time} {word_a} {word_b} {int(code) + 1}"
+    time, word_a, word_b, code, count = lines[WARM_UP + 100].split()
+    lines[WARM_UP + 100] = f"{time} {word_a} {word_b} {int(code) + 1} {count}"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model.ModelError):
         plot_spectrum.tone_codes(path)

@@ -9,7 +9,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # Time constant of the ring bias pole. A ring that a step speeds up from low current
 # settles over about 10 ns (design notes, Design failures, Ring), about three time constants.
 POLE_NS = 3.3
-SOURCES = [ROOT / "model" / "traphos_model.sv", ROOT / "model" / "model_bench.sv"]
+# traphos_decode.sv has no timescale, because the encoder bench builds it with the RTL.
+# It takes the model's by following traphos_model.sv.
+SOURCES = [ROOT / "model" / "traphos_model.sv", ROOT / "model" / "traphos_decode.sv", ROOT / "model" / "model_bench.sv"]
 
 
 class ModelError(ValueError):
@@ -33,7 +35,8 @@ def build(run, pole_ns):
 
 
 def simulate(binary, run, name, curves, samples, tone=None, pwl=None, noise=None, start=None):
-    """Run the model bench and return its record (sampling edge, QA, QB, CODE).
+    """Run the model bench and return its record (sampling edge, QA, QB, CODE and the
+    running count of multi-boundary words).
 
     start, if given, is (time in s, ring A phase, ring B phase in cycles): the bench
     sets both rings to those phases at that time.
@@ -62,21 +65,29 @@ def simulate(binary, run, name, curves, samples, tone=None, pwl=None, noise=None
 
 def read_record(path, samples):
     """Rows of a model record, refused if any row is garbled or rows are missing."""
-    times, words_a, words_b, codes = [], [], [], []
+    times, words_a, words_b, codes, counts = [], [], [], [], []
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         parts = line.split()
         try:
-            if len(parts) != 4:
+            if len(parts) != 5:
                 raise ValueError
             times.append(float(parts[0]))
             words_a.append(int(parts[1], 16))
             words_b.append(int(parts[2], 16))
             codes.append(int(parts[3]))
+            counts.append(int(parts[4]))
         except ValueError:
             raise ModelError(f"{path}: unreadable row {number}: {line!r}") from None
     if len(times) != samples:
         raise ModelError(f"{path}: {len(times)} rows where {samples} were written")
-    return np.array(times), np.array(words_a), np.array(words_b), np.array(codes)
+    if any(later < earlier for earlier, later in zip(counts, counts[1:])):
+        raise ModelError(f"{path}: the count of multi-boundary words falls")
+    return np.array(times), np.array(words_a), np.array(words_b), np.array(codes), np.array(counts)
+
+
+def multi_boundary_words(record):
+    """Ring words that the model's decode read with more than one boundary over the run."""
+    return int(record[4][-1])
 
 
 def bits(word):
@@ -86,7 +97,7 @@ def bits(word):
 def codes_from(record, first, count):
     """count output codes from the sampling edges at or after first, decoded by the
     Python decoder. Refused where the model's own CODE differs from it."""
-    times, words_a, words_b, model_codes = record
+    times, words_a, words_b, model_codes = record[:4]
     chosen = np.nonzero(times >= first)[0][:count + 1]
     if chosen.size < count + 1:
         raise ModelError(f"{chosen.size} sampling edges after {first:g} s, {count + 1} needed")

@@ -166,11 +166,23 @@ def advances(phases):
     return np.mod(np.diff(phases), CODES)
 
 
+# A ring that advances this many codes or fewer in a sample is overloaded, as in the encoder.
+OVERLOAD_CODES = 3
+FULL_CODE = 31
+
+
 def output_codes(phases_a, phases_b):
-    """Output code per sample: ring A's advance less ring B's."""
+    """Output code per sample: ring A's advance less ring B's.
+
+    Where either ring advances OVERLOAD_CODES or fewer, the code goes to FULL_CODE
+    towards the faster ring, or to 0 when both advance equally.
+    """
     if len(phases_a) != len(phases_b):
         raise DecodeError("the two rings have different sample counts")
-    return advances(phases_a) - advances(phases_b)
+    advance_a, advance_b = advances(phases_a), advances(phases_b)
+    difference = advance_a - advance_b
+    overload = (advance_a <= OVERLOAD_CODES) | (advance_b <= OVERLOAD_CODES)
+    return np.where(overload, FULL_CODE * np.sign(difference), difference)
 
 
 def sample_instants(time, clock, vdd, first, count):

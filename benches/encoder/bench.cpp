@@ -10,7 +10,7 @@
 #include <string>
 #include <vector>
 
-#include "Vencoder.h"
+#include "Vencoder_pair.h"
 #include "verilated.h"
 
 // TIMING OF THE BENCH
@@ -28,26 +28,7 @@ struct Word {
     uint16_t a, b;
 };
 
-// REFERENCE DECODER
-int reference_phase(uint16_t q, int &boundaries) {
-    int z[CODES], m[CODES];
-    for (int i = 0; i < 16; i++) {
-        z[i] = ((q >> i) & 1) ^ (i & 1);
-        z[i + 16] = 1 - z[i];
-    }
-    for (int i = 0; i < CODES; i++)
-        m[i] = z[(i + CODES - 1) % CODES] + z[i] + z[(i + 1) % CODES] >= 2;
-    int found = -1;
-    boundaries = 0;
-    for (int i = 0; i < CODES; i++) {
-        if (m[i] == 1 && m[(i + 1) % CODES] == 0) {
-            found = i;
-            boundaries++;
-        }
-    }
-    return found;
-}
-
+// STIMULUS
 uint16_t word_for_phase(int phase) {
     uint16_t q = 0;
     for (int i = 0; i < 16; i++) {
@@ -55,22 +36,6 @@ uint16_t word_for_phase(int phase) {
         q |= uint16_t((w ^ (i & 1)) << i);
     }
     return q;
-}
-
-struct Expected {
-    int code;
-    bool ovr;
-};
-
-Expected reference_code(const Word &older, const Word &newer) {
-    int count;
-    int advance_a = ((reference_phase(newer.a, count) - reference_phase(older.a, count)) % CODES + CODES) % CODES;
-    int advance_b = ((reference_phase(newer.b, count) - reference_phase(older.b, count)) % CODES + CODES) % CODES;
-    int difference = advance_a - advance_b;
-    bool ovr = advance_a <= 3 || advance_b <= 3;
-    if (!ovr)
-        return {difference, false};
-    return {difference > 0 ? 31 : difference < 0 ? -31 : 0, true};
 }
 
 std::string bits(uint16_t q) {
@@ -88,7 +53,7 @@ struct Registered {
 
 class Bench {
   public:
-    Vencoder dut;
+    Vencoder_pair dut;
     long now_ps = 0;
     long last_fall_ps = 0;
     long en_rise_ps = 0;
@@ -96,6 +61,7 @@ class Bench {
     int edges_since_start = 0;
     int failures = 0;
     long checks = 0;
+    long compared = 0;
     std::string section;
     std::vector<Registered> history;  // words registered since reset was released
     std::map<size_t, int> code_of_word;
@@ -185,7 +151,7 @@ class Bench {
             en_rise_ps = now_ps;
             restart();
         } else {
-            check(dut.valid == 0, "VALID high just after EN fell");
+            check(dut.valid == 0 && dut.model_valid == 0, "VALID high just after EN fell");
         }
     }
 
@@ -197,8 +163,20 @@ class Bench {
         } else {
             history.clear();
             code_of_word.clear();
-            check(dut.code == 0 && dut.ovr == 0 && dut.valid == 0, "outputs not cleared just after RST_N fell");
+            check(dut.code == 0 && dut.ovr == 0 && dut.valid == 0 && dut.model_valid == 0,
+                  "outputs not cleared just after RST_N fell");
         }
+    }
+
+    // The model's phase for a word put on QA or QB between edges, then the inputs back.
+    int read_phase(uint16_t word, bool ring_a) {
+        uint16_t held = ring_a ? dut.qa : dut.qb;
+        (ring_a ? dut.qa : dut.qb) = word;
+        dut.eval();
+        int phase = ring_a ? dut.model_phase_a : dut.model_phase_b;
+        (ring_a ? dut.qa : dut.qb) = held;
+        dut.eval();
+        return phase;
     }
 
     void restart() {
@@ -215,18 +193,24 @@ class Bench {
         if (!dut.rst_n)
             check(dut.code == 0 && dut.ovr == 0, "CODE or OVR not cleared in reset");
 
-        // CODE AND OVR
+        // CODE AND OVR AGAINST THE MODEL
+        // Both are compared once the pipeline holds only words registered since reset
+        // was released: the code of words n - 5 and n - 4 leaves on the n-th edge.
         if (n >= LATENCY + 1) {
             const Registered &older = history[n - LATENCY - 1];
             const Registered &newer = history[n - LATENCY];
-            Expected expected = reference_code(older.word, newer.word);
+            int model_code = int(int8_t(uint8_t(dut.model_code) << 2)) >> 2;
             code_of_word[n - LATENCY] = code;
+            compared++;
             char text[256];
-            std::snprintf(text, sizeof text, "words A %s -> %s, B %s -> %s: CODE %d OVR %d, expected %d and %d",
+            std::snprintf(text, sizeof text, "words A %s -> %s, B %s -> %s: CODE %d OVR %d, model %d and %d",
                           bits(older.word.a).c_str(), bits(newer.word.a).c_str(), bits(older.word.b).c_str(),
-                          bits(newer.word.b).c_str(), code, int(dut.ovr), expected.code, int(expected.ovr));
-            check(code == expected.code && bool(dut.ovr) == expected.ovr, text);
+                          bits(newer.word.b).c_str(), code, int(dut.ovr), model_code, int(dut.model_ovr));
+            check(code == model_code && dut.ovr == dut.model_ovr, text);
         }
+
+        // VALID AGAINST THE MODEL
+        check(dut.valid == dut.model_valid, "VALID " + std::to_string(dut.valid) + ", model " + std::to_string(dut.model_valid));
 
         // VALID
         if (dut.valid) {
@@ -331,12 +315,11 @@ void single_bubbles(Bench &bench) {
         int phase_a = (7 * step) % CODES, bit_a = step / CODES;
         int phase_b = (13 * step + 3) % CODES, bit_b = (step / CODES + 5) % 16;
         Word word{uint16_t(word_for_phase(phase_a) ^ (1 << bit_a)), uint16_t(word_for_phase(phase_b) ^ (1 << bit_b))};
-        int count_a, count_b;
-        int read_a = reference_phase(word.a, count_a), read_b = reference_phase(word.b, count_b);
+        int read_a = bench.read_phase(word.a, true), read_b = bench.read_phase(word.b, false);
         int error_a = ((read_a - phase_a) % CODES + CODES + 1) % CODES;
         int error_b = ((read_b - phase_b) % CODES + CODES + 1) % CODES;
-        bench.check(count_a == 1 && count_b == 1 && error_a <= 2 && error_b <= 2,
-                    "reference reads bubble word " + bits(word.a) + " " + bits(word.b) + " off by more than one code");
+        bench.check(error_a <= 2 && error_b <= 2,
+                    "model reads bubble word " + bits(word.a) + " " + bits(word.b) + " off by more than one code");
         bench.queue.push_back(word);
     }
     bench.run_queue();
@@ -379,6 +362,21 @@ void random_words(Bench &bench, int count, uint32_t &seed) {
         phase_b = (phase_b + 5 + (seed >> 16) % 20) % CODES;
         bench.queue.push_back({word_for_phase(phase_a), word_for_phase(phase_b)});
     }
+}
+
+// Words that no ring makes, most with several boundaries after the majority, so that
+// the encoder and the model are held to the same rule for them.
+void garbled_words(Bench &bench) {
+    bench.section = "garbled words";
+    uint32_t seed = 2024;
+    for (int i = 0; i < 400; i++) {
+        seed = seed * 1664525u + 1013904223u;
+        uint16_t a = uint16_t(seed >> 16);
+        seed = seed * 1664525u + 1013904223u;
+        uint16_t b = uint16_t(seed >> 16);
+        bench.queue.push_back({a, b});
+    }
+    bench.run_queue();
 }
 
 void en_toggles(Bench &bench) {
@@ -534,17 +532,16 @@ int main(int argc, char **argv) {
         std::vector<int> codes = read_codes(argv[2]);
 
         Bench bench;
-        bench.section = "reference";
-        for (int phase = 0; phase < CODES; phase++) {
-            int count;
-            bench.check(reference_phase(word_for_phase(phase), count) == phase && count == 1,
-                        "reference does not invert word_for_phase at " + std::to_string(phase));
-        }
+        bench.section = "stimulus";
+        for (int phase = 0; phase < CODES; phase++)
+            bench.check(bench.read_phase(word_for_phase(phase), phase % 2) == phase,
+                        "the model does not read word_for_phase at " + std::to_string(phase));
 
         reset_and_enable(bench);
         phases_and_wraps(bench);
         single_bubbles(bench);
         overload(bench);
+        garbled_words(bench);
         en_toggles(bench);
         clock_stopped(bench);
         resets(bench);
@@ -554,6 +551,8 @@ int main(int argc, char **argv) {
         std::printf("checks = %ld\n", bench.checks);
         std::printf("failures = %d\n", bench.failures);
         std::printf("replay_mismatches = %d\n", mismatches);
+        std::printf("model_comparisons = %ld\n", bench.compared);
+        std::printf("multi_boundary_words = %d\n", int(bench.dut.multi_boundary_words));
     } catch (const std::exception &error) {
         std::fprintf(stderr, "encoder bench: %s\n", error.what());
         return 1;

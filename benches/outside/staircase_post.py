@@ -24,7 +24,9 @@ def main():
             phase_a, phase_b, _ = phases.level_phases(time, clock, vin, qa, qb, vdd, level, end - READ, int(READ / 2e-9) - 1, 0.02)
         except phases.DecodeError as error:
             raise SystemExit(f"staircase: at {level} V, {error}")
-        codes = phases.output_codes(phase_a, phase_b)
+        # The fold-back is read on the rings' own difference, before the encoder's
+        # overload rule would clamp it.
+        codes = phases.advances(phase_a) - phases.advances(phase_b)
         results[level] = codes
         print(f"note: {level:+.1f} V  codes {codes.min()} to {codes.max()} (mean {codes.mean():+.2f})  "
               f"ring A advances {phases.advances(phase_a).min()} to {phases.advances(phase_a).max()}  "

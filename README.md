@@ -89,7 +89,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | CLK | in | VDD | 500 MHz, 45 to 55% duty, edges of 50 to 100 ps, without gaps while EN is high |
 | QA[15:0], QB[15:0] | out | VDD | Sampler outputs of rings A and B, each through a buffer inside its sampler, for a route of about 30 fF to the encoder. They change after CLK falls, settle within 1.0 ns and hold until the next fall |
 | RST_N | in | VDD | Encoder reset, asserted asynchronously and released synchronously to CLK by its driver |
-| CODE[5:0] | out | VDD | Encoder output, two's complement, one word per CLK cycle, 4 rising edges after the samplers' word is registered |
+| CODE[5:0] | out | VDD | Encoder output, two's complement, one word per CLK cycle, registered on the third rising edge after the edge that registers QA and QB |
 | VALID | out | VDD | Low after reset, while EN is low, and until 10 samples of start-up and the pipeline are complete |
 | OVR | out | VDD | A ring advanced 3 codes or fewer in the sample. CODE is then +31 or -31 towards the faster ring |
 

@@ -28,7 +28,7 @@ The macro (transconductor, two rings, 32 samplers and the clock buffer) is the a
 | CLK | in | VDD | 500 MHz sample clock |
 | QA[15:0], QB[15:0] | out | VDD | Sampler outputs of rings A and B, each through a buffer, for a route of about 30 fF to the encoder. They change after CLK falls and hold until the next fall |
 | RST_N | in | VDD | Encoder reset, asserted asynchronously and released synchronously to CLK by its driver |
-| CODE[5:0] | out | VDD | Encoder output, two's complement, one word per CLK cycle, 4 rising edges after the samplers' word is registered |
+| CODE[5:0] | out | VDD | Encoder output, two's complement, one word per CLK cycle, registered on the third rising edge after the edge that registers QA and QB |
 | VALID | out | VDD | Low after reset, while EN is low, and until 10 samples of start-up and the pipeline are complete |
 | OVR | out | VDD | A ring advanced 3 codes or fewer in the sample. CODE is then +31 or -31 towards the faster ring |
 
@@ -129,7 +129,7 @@ The design starts from the standard-cell VCO converter with a back-gate VCO and 
 These stand in `signoff/pending` with their reasons:
 
 - The model's SNR at the slow and hot crossing, 46.7 dB against 49 dB, outside CI. The sign-off corners meet the row.
-- The 45 dB stretch SNDR, which the model misses at every corner (39.1 to 42.5 dB).
+- The 45 dB stretch SNDR, which the model misses at every corner (40.0 to 42.6 dB).
 - The encoder's power of 4.20 mW against a budget of 1.2 mW.
 - Sampler settling at ss_cold (1.65 ns against 1.0 ns), a draw on metastability with three attempts recorded.
 - Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
