@@ -364,18 +364,13 @@ void random_words(Bench &bench, int count, uint32_t &seed) {
     }
 }
 
-// Words that no ring makes, most with several boundaries after the majority, so that
-// the encoder and the model are held to the same rule for them.
-void garbled_words(Bench &bench) {
-    bench.section = "garbled words";
-    uint32_t seed = 2024;
-    for (int i = 0; i < 400; i++) {
-        seed = seed * 1664525u + 1013904223u;
-        uint16_t a = uint16_t(seed >> 16);
-        seed = seed * 1664525u + 1013904223u;
-        uint16_t b = uint16_t(seed >> 16);
-        bench.queue.push_back({a, b});
-    }
+// Every 16-bit word on both rings, most with several boundaries after the majority, so
+// that the encoder and the model are held to the same rule for words no ring makes.
+// Ring B takes the words in another order, so that each pair of successive words differs.
+void every_word(Bench &bench) {
+    bench.section = "every word";
+    for (uint32_t i = 0; i < 65536; i++)
+        bench.queue.push_back({uint16_t(i), uint16_t(i * 40503u + 12345u)});
     bench.run_queue();
 }
 
@@ -541,7 +536,7 @@ int main(int argc, char **argv) {
         phases_and_wraps(bench);
         single_bubbles(bench);
         overload(bench);
-        garbled_words(bench);
+        every_word(bench);
         en_toggles(bench);
         clock_stopped(bench);
         resets(bench);
