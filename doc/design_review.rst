@@ -187,9 +187,9 @@ Findings
        target is missed at ss_cold and at slow and hot (pending: conversion_gain).
        ``model`` runs .noise of the transconductor, of vco_bias to VBP and VBN and of
        one stage at its switching point, with flicker, at every corner, and its SNR
-       carries that estimate (design notes, Real-number model). Outside CI the model
-       at the slow and hot crossing reads 46.67 dB against 49 dB (pending:
-       snr_crossing; design notes, Stage jitter).
+       carries that estimate (design notes, Real-number model). The model at slow
+       and hot, now a locked row, reads 46.67 dB against 49 dB (pending:
+       traphos:spec:snr_slow_hot; design notes, Stage jitter).
    * - R15
      - ``tune`` loaded the rings with static sampler inputs at 5 ps and read 2.2 to
        2.6% more gain than ``codes``, which uses up the model's 3% agreement.
@@ -350,7 +350,7 @@ Findings
        delay, counts as jitter (design notes, Stage jitter).
      - The unit test of ``noise.transition_band`` on a white current into 20 fF, and
        ``model`` at every corner. The slow and hot crossing outside CI reads 46.7 dB
-       (pending: snr_crossing).
+       (pending: traphos:spec:snr_slow_hot).
    * - X6
      - The model started its rings at phase 15 when EN rose, about 8 codes from where the
        transistor rings stood at the first sample, so its convert record could not be
@@ -368,7 +368,7 @@ Findings
      - The ``power`` bench converts DC inputs of -0.4, 0 and +0.4 V at tt, each held
        until the ring bias has settled, and the row reads the largest average, IBIAS's
        source included (design notes, Power bench). The design target is 3.0 mW.
-     - ``power`` at tt in every CI run. POWER_FIGURE
+     - ``power`` at tt in every CI run. It reads 3.239 mW at 0 V in the CI run of 16ba8ec (pending: traphos:spec:power).
    * - R27
      - The SNR row failed at the specification's worst corner: at slow process, 1.08 V,
        3.0 V and 125 C the ring reads 13.3 codes/V and the model 46.67 dB.
@@ -376,7 +376,7 @@ Findings
      - The model rows are locked there too (``snr_slow_hot``, ``sndr_slow_hot``). A ring
        with more slope and less spread is the fix, and it is the next stage of the
        design.
-     - ``model`` at slow and hot in every CI run. SLOW_HOT_FIGURE
+     - ``model`` at slow and hot in every CI run. 46.67 dB outside CI on the sources of 9b14931 (pending: traphos:spec:snr_slow_hot).
    * - R28
      - ``convert`` at ss_cold met its row by 0.03 dB, and one EN rise time in four
        missed it, on a netlist that reads the ring about 8% fast.
@@ -394,7 +394,7 @@ Findings
        runs the RTL and that decode in one Verilator build and compares CODE, OVR and
        VALID cycle by cycle. The C++ decoder is gone.
      - ``encoder`` with the planted majority fault and the replay of the tt convert
-       record, and ``model`` at every corner, in every CI run. DECODE_FIGURE
+       record, and ``model`` at every corner, in every CI run. Outside CI the bench read 0 failures over 206,960 checks, and a patched copy with the majority fault read 505 failures.
    * - R30
      - The noise deck's stage carries neither the next stage's gates nor the drawn
        wiring, and the slew in the jitter estimate is assumed.
@@ -409,7 +409,7 @@ Findings
      - The slow corner is constrained at 1.0 ns. A metastable sampler is the stage at the
        phase boundary, so either value is a valid word (design notes, Metastability at
        ss_cold).
-     - ``flow`` in every CI run. FLOW_FIGURE
+     - ``flow`` in every CI run. Outside CI on the sources of aaba848 the QA/QB setup slack at slow reads 0.123 ns.
    * - R32
      - CODE's latency was given as four rising edges, README showed power and SNR met,
        and the datasheet's open items gave another range for the stretch SNDR than its
