@@ -376,7 +376,7 @@ Findings
      - The model rows are locked there too (``snr_slow_hot``, ``sndr_slow_hot``). A ring
        with more slope and less spread is the fix, and it is the next stage of the
        design.
-     - ``model`` at slow and hot in every CI run. 46.67 dB outside CI on the sources of 9b14931 (pending: traphos:spec:snr_slow_hot).
+     - ``model`` at slow and hot in every CI run. 46.67 dB in the CI run of 16ba8ec (pending: traphos:spec:snr_slow_hot).
    * - R28
      - ``convert`` at ss_cold met its row by 0.03 dB, and one EN rise time in four
        missed it, on a netlist that reads the ring about 8% fast.

@@ -31,8 +31,8 @@ Every figure here comes from the CI run of commit e2c0549 (`.ci/run` in a clean 
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.5 | 38.0 | 38.8 | met, with 0.03 dB to spare at ss_cold (a 128-sample record is a draw on the start state, design notes, Open items) |
 | power | power.power_mw, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.2 mW max | 3.239 | | | from the CI run of 16ba8ec, read from its run folder before the run ended; missed at 0 V by 0.039 mW (3.008 and 3.023 mW at -0.4 and +0.4 V); the next ring takes it, with 3.0 mW as the design target (pending: traphos:spec:power; design notes, Power bench) |
 | snr | model.snr_db, an estimate with noise | 49 dB min | 52.3 | 50.9 | 52.9 | met at the three sign-off corners, with the stage noise read above the transition band (design notes, Stage jitter); the slow and hot row below misses |
-| snr_slow_hot | model.snr_db at ss, 1.08 V, 3.0 V and 125 C | 49 dB min | | 46.67 | | missed by 2.33 dB (model bench outside CI on the sources of 9b14931; the CI run of 16ba8ec had not finished this row when this was written), where the ring reads 13.3 codes/V (pending: traphos:spec:snr_slow_hot) |
-| sndr_slow_hot | model.sndr_db at ss, 1.08 V, 3.0 V and 125 C | 38 dB min | | 39.29 | | met (same outside run) |
+| snr_slow_hot | model.snr_db at ss, 1.08 V, 3.0 V and 125 C | 49 dB min | | 46.67 | | missed by 2.33 dB (model bench in the CI run of 16ba8ec, read from its run folder before the run ended), where the ring reads 13.3 codes/V (pending: traphos:spec:snr_slow_hot) |
+| sndr_slow_hot | model.sndr_db at ss, 1.08 V, 3.0 V and 125 C | 38 dB min | | 39.29 | | met (same run) |
 | sndr | model.sndr_db, an estimate with noise | 38 dB min | 42.6 | 40.0 | 41.4 | met |
 | sndr_stretch | model.sndr_db | 45 dB min | 42.6 | 40.0 | 41.4 | stretch, missed (pending: sndr_stretch) |
 | gain_agreement | codes.gain_error_pct | 3% max | -1.40 | -1.82 | -1.89 | met |

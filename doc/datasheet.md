@@ -94,7 +94,7 @@ One ring as drawn by `layout/ring.tcl` (vco_bias with its common-centroid starve
 
 The model's output spectrum with the -1 dBFS tone at ss_cold, the worst corner for SNR (`scripts/plot_spectrum.py`, from the model bench at ss_cold in the CI run of e2c0549, SNR 50.94 dB). It is drawn from the same 16384 codes as the bench's `snr_db`, without a window. On its scale 0 dBFS is a sine of +-31 codes, the limits of CODE, so at the gain of ss_cold the tone lies at -13.4 dBFS. The harmonics in the band (the second at -61.7 dBFS and the third at -57.0 dBFS) count as neither signal nor noise.
 
-The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.5, 53.2 and 57.7 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 2.3 to 4.8 dB, mostly the ring bias's flicker noise and the stages' jitter (design notes, Real-number model and Stage jitter). At slow and hot (ss, 1.08 V, 3.0 V, 125 C) the model reads 46.67 dB SNR and 39.29 dB SNDR (model bench outside CI on the sources of 9b14931, rows snr_slow_hot and sndr_slow_hot).
+The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.5, 53.2 and 57.7 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 2.3 to 4.8 dB, mostly the ring bias's flicker noise and the stages' jitter (design notes, Real-number model and Stage jitter). At slow and hot (ss, 1.08 V, 3.0 V, 125 C) the model reads 46.67 dB SNR and 39.29 dB SNDR (model bench in the CI run of 16ba8ec, rows snr_slow_hot and sndr_slow_hot).
 
 ## Power
 
@@ -128,7 +128,7 @@ The design starts from the standard-cell VCO converter with a back-gate VCO and 
 
 These stand in `signoff/pending` with their reasons:
 
-- The model's SNR at slow process, 1.08 V, 3.0 V and 125 C, 46.67 dB against 49 dB (row snr_slow_hot, model bench outside CI on the sources of 9b14931). The three sign-off corners meet the snr row.
+- The model's SNR at slow process, 1.08 V, 3.0 V and 125 C, 46.67 dB against 49 dB (row snr_slow_hot, model bench in the CI run of 16ba8ec). The three sign-off corners meet the snr row.
 - The macro's power at 0 V, 3.24 mW against 3.2 mW, with IBIAS's source counted.
 - The 45 dB stretch SNDR, which the model misses at every corner (40.0 to 42.6 dB).
 - The encoder's power of 4.20 mW against a budget of 1.2 mW.
