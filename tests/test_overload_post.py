@@ -1,12 +1,11 @@
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from traphos import phases, rawfile
+
+import post_runner
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "overload_post.py"
@@ -49,13 +48,7 @@ def write_record(folder, ring_a, ring_b, levels=LEVELS, early_a=None, early_b=No
 
 
 def run_post(folder):
-    result = subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line and not line.startswith("note"):
-            name, value = line.split(" = ")
-            figures[name] = float(value)
+    result, figures = post_runner.run(POST, folder)
     return result.returncode, figures
 
 

@@ -1,13 +1,12 @@
 import importlib.util
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from traphos import power, rawfile
+
+import post_runner
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "power_post.py"
@@ -71,14 +70,7 @@ def record(currents, levels=None, end=None, shape=False, drop=(), extra=None):
 def run_post(folder, vectors=None):
     if vectors is not None:
         rawfile.write_raw(folder / "power.raw", vectors)
-    result = subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line and not line.startswith("note"):
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return post_runner.run(POST, folder)
 
 
 def expected_mw(currents, index):

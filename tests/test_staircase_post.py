@@ -1,12 +1,11 @@
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from traphos import phases, rawfile
+
+import post_runner
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "outside" / "staircase_post.py"
@@ -41,10 +40,8 @@ def write_record(folder, advance_a, advance_b, levels=LEVELS):
 
 
 def run_post(folder):
-    result = subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("note"))
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    result, figures = post_runner.run(POST, folder)
+    return result.returncode, figures
 
 
 def test_no_fold_back(tmp_path):
