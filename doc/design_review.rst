@@ -368,7 +368,7 @@ Findings
      - The ``power`` bench converts DC inputs of -0.4, 0 and +0.4 V at tt, each held
        until the ring bias has settled, and the row reads the largest average, IBIAS's
        source included (design notes, Power bench). The design target is 3.0 mW.
-     - ``power`` at tt in every CI run. It reads 3.239 mW at 0 V in the CI run of 16ba8ec (pending: traphos:spec:power).
+     - ``power`` at tt in every CI run. It reads 3.239 mW at 0 V in the CI run of e0d63e4 (pending: traphos:spec:power).
    * - R27
      - The SNR row failed at the specification's worst corner: at slow process, 1.08 V,
        3.0 V and 125 C the ring reads 13.3 codes/V and the model 46.67 dB.
@@ -376,7 +376,7 @@ Findings
      - The model rows are locked there too (``snr_slow_hot``, ``sndr_slow_hot``). A ring
        with more slope and less spread is the fix, and it is the next stage of the
        design.
-     - ``model`` at slow and hot in every CI run. 46.67 dB in the CI run of 16ba8ec (pending: traphos:spec:snr_slow_hot).
+     - ``model`` at slow and hot in every CI run. 46.67 dB in the CI run of e0d63e4 (pending: traphos:spec:snr_slow_hot).
    * - R28
      - ``convert`` at ss_cold met its row by 0.03 dB, and one EN rise time in four
        missed it, on a netlist that reads the ring about 8% fast.
@@ -394,7 +394,7 @@ Findings
        runs the RTL and that decode in one Verilator build and compares CODE, OVR and
        VALID cycle by cycle. The C++ decoder is gone.
      - ``encoder`` with the planted majority fault and the replay of the tt convert
-       record, and ``model`` at every corner, in every CI run. Outside CI the bench read 0 failures over 206,960 checks, and a patched copy with the majority fault read 505 failures.
+       record, and ``model`` at every corner, in every CI run. In the CI run of e0d63e4 the bench read 0 failures over 206,958 checks, and the planted majority fault 43,089 failures.
    * - R30
      - The noise deck's stage carries neither the next stage's gates nor the drawn
        wiring, and the slew in the jitter estimate is assumed.
@@ -409,7 +409,7 @@ Findings
      - The slow corner is constrained at 1.0 ns. A metastable sampler is the stage at the
        phase boundary, so either value is a valid word (design notes, Metastability at
        ss_cold).
-     - ``flow`` in every CI run. Outside CI on the sources of aaba848 the QA/QB setup slack at slow reads 0.123 ns.
+     - ``flow`` in every CI run. The QA/QB setup slack at slow reads 0.123 ns in the CI run of e0d63e4.
    * - R32
      - CODE's latency was given as four rising edges, README showed power and SNR met,
        and the datasheet's open items gave another range for the stretch SNDR than its

@@ -17,7 +17,7 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit e2c0549 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24, rc=0), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for traphos, every failure being on the pending list, and all four planted faults were caught. A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24, rc=0), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for traphos, every failure being on the pending list, and all four planted faults were caught. Its figures equal those of the CI run of e2c0549, except the encoder's setup slack, which moved when the flow took the QA/QB settling at the port table's 1.0 ns. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -29,9 +29,9 @@ Every figure here comes from the CI run of commit e2c0549 (`.ci/run` in a clean 
 | offset | codes.offset_codes | reported | 0 | -0.03 | -0.06 | reported |
 | startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met |
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.5 | 38.0 | 38.8 | met, with 0.03 dB to spare at ss_cold (a 128-sample record is a draw on the start state, design notes, Open items) |
-| power | power.power_mw, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.2 mW max | 3.239 | | | from the CI run of 16ba8ec, read from its run folder before the run ended; missed at 0 V by 0.039 mW (3.008 and 3.023 mW at -0.4 and +0.4 V); the next ring takes it, with 3.0 mW as the design target (pending: traphos:spec:power; design notes, Power bench) |
+| power | power.power_mw, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.2 mW max | 3.239 | | | missed at 0 V by 0.039 mW (3.008 and 3.023 mW at -0.4 and +0.4 V); the next ring takes it, with 3.0 mW as the design target (pending: traphos:spec:power; design notes, Power bench) |
 | snr | model.snr_db, an estimate with noise | 49 dB min | 52.3 | 50.9 | 52.9 | met at the three sign-off corners, with the stage noise read above the transition band (design notes, Stage jitter); the slow and hot row below misses |
-| snr_slow_hot | model.snr_db at ss, 1.08 V, 3.0 V and 125 C | 49 dB min | | 46.67 | | missed by 2.33 dB (model bench in the CI run of 16ba8ec, read from its run folder before the run ended), where the ring reads 13.3 codes/V (pending: traphos:spec:snr_slow_hot) |
+| snr_slow_hot | model.snr_db at ss, 1.08 V, 3.0 V and 125 C | 49 dB min | | 46.67 | | missed by 2.33 dB (49.60 dB without noise), where the ring reads 13.3 codes/V (pending: traphos:spec:snr_slow_hot) |
 | sndr_slow_hot | model.sndr_db at ss, 1.08 V, 3.0 V and 125 C | 38 dB min | | 39.29 | | met (same run) |
 | sndr | model.sndr_db, an estimate with noise | 38 dB min | 42.6 | 40.0 | 41.4 | met |
 | sndr_stretch | model.sndr_db | 45 dB min | 42.6 | 40.0 | 41.4 | stretch, missed (pending: sndr_stretch) |
@@ -39,7 +39,7 @@ Every figure here comes from the CI run of commit e2c0549 (`.ci/run` in a clean 
 | encoder_bench | encoder.failures | 0 | 0 | | | met (the RTL has no corner) |
 | encoder_reset | reset.unknown_outputs | 0 | 0 | | | met |
 | encoder_routing | flow.route_violations | 0 | 0 | | | met |
-| encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.102, 0.063 | | | met |
+| encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.076, 0.063 | | | met, with the QA/QB settling at 1.0 ns (QA/QB setup slack 0.123 ns at slow) |
 
 The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 42.6, 39.2 and 40.2 dB at tt, ss_cold and ff_hot, -2.95, +1.18 and +1.37 dB from convert's figures, within the project's goals of 3 dB either way.
 

@@ -48,7 +48,7 @@ The three sign-off corners are tt (typical, 1.2 V, 3.3 V, 27 C), ss_cold (slow, 
 
 ## Results
 
-Every figure comes from the CI run of commit e2c0549 (`.ci/run` in a clean clone, 8 cores). The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone, 8 cores). The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Every figure comes from the CI run of commit e2c0549 (`.ci/run` in a clean clone
 | CKM and CKMB overlap (ps) | schematic | 30 max | 9.3 | 23.8 | 0 |
 | Encoder bench failures, every phase, wrap, bubble, overload, EN and reset case | RTL | 0 | 0 | | |
 | Encoder unknown outputs after reset | RTL | 0 | 0 | | |
-| Route violations, setup and hold slack at slow and fast, 5% derate (ns) | routed encoder | 0, 0 min, 0 min | 0, 0.102, 0.063 | | |
+| Route violations, setup and hold slack at slow and fast, 5% derate (ns) | routed encoder | 0, 0 min, 0 min | 0, 0.076, 0.063 | | |
 | SNR at -1 dBFS in 15.6 MHz (dB), estimate with noise | model | 49 min | 52.3 | 50.9 | 52.9 |
 | SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 42.6 | 40.0 | 41.4 |
 | Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -1.40 | -1.82 | -1.89 |
@@ -104,7 +104,7 @@ The noise estimate, from .noise with flicker at each corner, is held in the mode
 | Two rings | 1.32 | extracted ring |
 | 32 samplers with their 30 fF output routes | 0.83 | schematic |
 | Clock buffer | 0.64 | schematic |
-| Macro, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.24 at 0 V (limit 3.2; 3.01 and 3.02 at -0.4 and +0.4 V) | `power` at tt, extracted ring, in the CI run of 16ba8ec (read from its run folder before the run ended) |
+| Macro, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.24 at 0 V (limit 3.2; 3.01 and 3.02 at -0.4 and +0.4 V) | `power` at tt, extracted ring, in the CI run of e0d63e4 |
 | Encoder | 4.20 | routed encoder at the typical Liberty with the activity of the tt `convert` record replayed on the routed netlist (5.85 vectorless, QA and QB toggling on 0.75 of the cycles), CI run of e2c0549 |
 | Macro and encoder | 7.4 | sum of the two rows above |
 
@@ -128,7 +128,7 @@ The design starts from the standard-cell VCO converter with a back-gate VCO and 
 
 These stand in `signoff/pending` with their reasons:
 
-- The model's SNR at slow process, 1.08 V, 3.0 V and 125 C, 46.67 dB against 49 dB (row snr_slow_hot, model bench in the CI run of 16ba8ec). The three sign-off corners meet the snr row.
+- The model's SNR at slow process, 1.08 V, 3.0 V and 125 C, 46.67 dB against 49 dB (row snr_slow_hot, model bench in the CI run of e0d63e4). The three sign-off corners meet the snr row.
 - The macro's power at 0 V, 3.24 mW against 3.2 mW, with IBIAS's source counted.
 - The 45 dB stretch SNDR, which the model misses at every corner (40.0 to 42.6 dB).
 - The encoder's power of 4.20 mW against a budget of 1.2 mW.
