@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists layout extract rtl unit signoff cpu test convert clean
+.PHONY: all deps netlists candidates layout extract rtl unit signoff cpu test convert clean
 
 all: netlists layout extract
 
@@ -20,6 +20,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<) > $(abspath $(@D))/$*.log 2>&1 \
 	  || { cat $(abspath $(@D))/$*.log; rm -f $(abspath $@); exit 1; }
+	@test -s $@
+
+# CANDIDATE RINGS
+# Two candidate rings for the next stage of the design, run outside CI from
+# benches/outside/candidates (design notes, Candidate rings).
+CANDIDATES := build/candidates/rail/rail_bias.spice build/candidates/rail/rail_stage.spice \
+  build/candidates/light/vco_bias.spice build/candidates/light/vco_stage.spice
+
+candidates: $(NETLISTS) $(CANDIDATES)
+
+build/candidates/%.spice: xschem/candidates/%.sch xschem/candidates/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd $(<D) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<) > $(abspath $(@D))/$(notdir $*).log 2>&1 \
+	  || { cat $(abspath $(@D))/$(notdir $*).log; rm -f $(abspath $@); exit 1; }
 	@test -s $@
 
 # PYTHON PACKAGES

@@ -4,17 +4,20 @@
 .include fixture.spice
 
 * INPUT, 200 OHM PER SIDE
-* The sine crosses zero going up at the first sample, 25 ns, so every corner
-* starts the record at the same input and ring phase.
-vinp sourcep 0 sin(1.0 0.1 3.90625meg 25n)
-vinn sourcen 0 sin(1.0 -0.1 3.90625meg 25n)
+* The sine runs from time zero and crosses zero going up at the first sample, 25 ns,
+* so every corner starts the record at the same input and ring phase. A sine switched
+* on at the first sample left the ring bias's step response in the first samples of
+* the record, 13 dB of SNR at tt (design notes, Circuit against the model).
+.param ten=2n
+vinp sourcep 0 sin(1.0 0.1 3.90625meg 0 0 -35.15625)
+vinn sourcen 0 sin(1.0 -0.1 3.90625meg 0 0 -35.15625)
 rinp sourcep inp 200
 rinn sourcen inn 200
 
 * CLOCK AND ENABLE THROUGH KIT BUFFERS
 vclk clkideal 0 pulse(0 {vdd} 0 70p 70p 930p 2n)
 xclkdrive clk clkideal vdrive 0 sg13g2_buf_4
-ven enideal 0 pulse(0 {vdd} 2n 70p 70p 1u 2u)
+ven enideal 0 pulse(0 {vdd} {ten} 70p 70p 1u 2u)
 xendrive en enideal vdrive 0 sg13g2_buf_1
 
 * PRESET STATE

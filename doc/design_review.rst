@@ -382,7 +382,12 @@ Findings
        missed it, on a netlist that reads the ring about 8% fast.
      - Serious
      - The gain of R27 and a ring netlist within 2% of the finger-by-finger extraction.
-     - Open, with R27 (pending: conversion_gain, extraction_fingers).
+       ``convert`` now runs its sine from time zero (R33).
+     - ``convert`` at every corner in every CI run, and outside CI at ss_cold with EN
+       rising at 2.0, 3.6, 5.2 and 6.8 ns: 46.30, 39.08, 40.38 and 44.47 dB, every
+       one over 38 dB (design notes, Circuit against the model). Open for the netlist
+       and the gain, with R27 (pending: convert_start_state, conversion_gain,
+       extraction_fingers).
    * - R29
      - The encoder bench checked the RTL against a decoder written in C++, and the
        model's own decode had no overload rule and stopped on a word with two
@@ -424,5 +429,11 @@ Findings
        ideal quantizer built from its own curves.
      - Serious
      - Find the mechanism one candidate at a time, then remove it or carry it in the
-       model.
-     - Open, with the next ring.
+       model. The runs found the record's start: a sine switched on at the first
+       sample leaves the ring bias's step response in the first samples (13 dB at tt
+       over 256 samples). ``convert`` and the model's copy of its stimulus now run
+       the sine from time zero.
+     - Two 256-sample records at tt outside CI (design notes, Circuit against the
+       model): 54.09 dB with the sine running, against a median of 55.49 dB for the
+       ideal quantizer. Open until the 1024-sample records at tt and at slow and hot
+       agree with the model within 2 dB (pending: circuit_against_model).

@@ -5,7 +5,7 @@ module model_bench;
 
     // STIMULUS
     // +tone=AMPLITUDE,FREQUENCY,DELAY gives INP - INN = AMPLITUDE sin(2 pi FREQUENCY (t - DELAY))
-    // from DELAY on, and zero before it. +pwl=FILE takes time (s) and input (V) pairs.
+    // at every time, so a sine crosses zero going up at DELAY. +pwl=FILE takes time (s) and input (V) pairs.
     real amplitude, frequency, delay;
     real start_seconds, start_a, start_b;
     real pwl_time [$];
@@ -29,7 +29,7 @@ module model_bench;
     function automatic real input_at(input real seconds);
         int k;
         if (pwl_time.size() == 0)
-            return seconds < delay ? 0.0 : amplitude * $sin(2.0 * 3.141592653589793 * frequency * (seconds - delay));
+            return amplitude * $sin(2.0 * 3.141592653589793 * frequency * (seconds - delay));
         if (seconds <= pwl_time[0]) return pwl_value[0];
         if (seconds >= pwl_time[pwl_time.size() - 1]) return pwl_value[pwl_value.size() - 1];
         k = 0;
