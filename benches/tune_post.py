@@ -20,7 +20,11 @@ def main():
         raise SystemExit(f"tune: {error}")
     for level, a, b in zip(LEVELS, fa, fb):
         print(f"note: vin {level:+.1f} V  ring A {a / 1e6:.2f} MHz  ring B {b / 1e6:.2f} MHz")
+    report(x, fa, fb)
 
+
+def report(x, fa, fb):
+    """Figures of the two rings' curves, frequencies in Hz."""
     fa = np.array(fa) / 1e6
     fb = np.array(fb) / 1e6
     in_range = np.concatenate([fa, fb])

@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
+import importlib.util
 import os
 import pathlib
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[4]))
-from traphos import curves, fit, phases, rawfile  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[4]
+sys.path.insert(0, str(ROOT))
+from traphos import curves, phases, rawfile  # noqa: E402
+
+# the figures are those of the macro's tune bench
+SPEC = importlib.util.spec_from_file_location("tune_post", ROOT / "benches" / "tune_post.py")
+TUNE_POST = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(TUNE_POST)
 
 LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
-SAMPLE_RATE = 500e6
 
 
 def measure(raw_path, levels):
@@ -46,16 +52,7 @@ def main():
         print(f"note: vin {level:+.1f} V  ring A {a / 1e6:.2f} MHz, rail {va:.3f} V"
               f"  ring B {b / 1e6:.2f} MHz, rail {vb:.3f} V")
 
-    fa = np.array(fa) / 1e6
-    fb = np.array(fb) / 1e6
-    in_range = np.concatenate([fa, fb])
-    difference = fa - fb
-    slope, _ = fit.line(x, difference)
-    print(f"fmin_mhz = {in_range.min():.3f}")
-    print(f"fmax_mhz = {in_range.max():.3f}")
-    print(f"linearity_pct = {fit.linearity_pct(x, difference):.4f}")
-    print(f"difference_gain_mhz_per_v = {slope:.3f}")
-    print(f"gain_codes_per_v = {slope * 1e6 * phases.CODES / SAMPLE_RATE:.3f}")
+    TUNE_POST.report(x, fa, fb)
     print(f"rail_min_v = {min(ra.min(), rb.min()):.4f}")
 
 

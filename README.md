@@ -17,7 +17,7 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24, rc=0), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for traphos, every failure being on the pending list, and all four planted faults were caught. Its figures equal those of the CI run of e2c0549, except the encoder's setup slack, which moved when the flow took the QA/QB settling at the port table's 1.0 ns. A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit abcf839 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring. For traphos every failing spec row was on the pending list, but the goals check failed: the two goals that the model misses (convert_difference_tt_db and convert_difference_ss_cold_db) were listed under keys that did not match signoff's item names, and the next commit corrects the keys, on which no whole CI run has been made yet. Its figures equal those of the CI run of e2c0549, except the encoder's setup slack, which moved when the flow took the QA/QB settling at the port table's 1.0 ns, and the convert records, whose sine now runs from time zero (design notes, Circuit against the model). A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure here comes from the CI run of commit e0d63e4 (`.ci/run` in a clean 
 | monotonic | codes.min_rise_codes | 1/32 code min | 5.25 | 3.69 | 6.53 | met |
 | offset | codes.offset_codes | reported | 0 | -0.03 | -0.06 | reported |
 | startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met |
-| conversion_typical, conversion | convert.sndr_db | 38 dB min | 45.5 | 38.0 | 38.8 | met, with 0.03 dB to spare at ss_cold (a 128-sample record is a draw on the start state, design notes, Open items) |
+| conversion_typical, conversion | convert.sndr_db | 38 dB min | 49.0 | 46.3 | 45.3 | met; the sine runs from time zero, and at ss_cold three more EN rise times read 39.1 to 44.5 dB outside CI (design notes, Circuit against the model) |
 | power | power.power_mw, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.2 mW max | 3.239 | | | missed at 0 V by 0.039 mW (3.008 and 3.023 mW at -0.4 and +0.4 V); the next ring takes it, with 3.0 mW as the design target (pending: traphos:spec:power; design notes, Power bench) |
 | snr | model.snr_db, an estimate with noise | 49 dB min | 52.3 | 50.9 | 52.9 | met at the three sign-off corners, with the stage noise read above the transition band (design notes, Stage jitter); the slow and hot row below misses |
 | snr_slow_hot | model.snr_db at ss, 1.08 V, 3.0 V and 125 C | 49 dB min | | 46.67 | | missed by 2.33 dB (49.60 dB without noise), where the ring reads 13.3 codes/V (pending: traphos:spec:snr_slow_hot) |
@@ -41,7 +41,7 @@ Every figure here comes from the CI run of commit e0d63e4 (`.ci/run` in a clean 
 | encoder_routing | flow.route_violations | 0 | 0 | | | met |
 | encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.076, 0.063 | | | met, with the QA/QB settling at 1.0 ns (QA/QB setup slack 0.123 ns at slow) |
 
-The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 42.6, 39.2 and 40.2 dB at tt, ss_cold and ff_hot, -2.95, +1.18 and +1.37 dB from convert's figures, within the project's goals of 3 dB either way.
+The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 40.2, 39.8 and 42.4 dB at tt, ss_cold and ff_hot, -8.82, -6.54 and -2.84 dB from convert's figures. The project's goals of 3 dB either way are missed at tt and ss_cold, because the model is pessimistic at -6 dBFS (pending: traphos:goals:convert_difference_tt_db and _ss_cold_db).
 
 Rows of the project's own configuration:
 
@@ -52,7 +52,7 @@ Rows of the project's own configuration:
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
 | ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.54 | 1.65 | 0.41 | missed at ss_cold by one metastable sample; at ss_cold the row is a draw on metastability, with three attempts recorded (pending: traphos:spec:sampler_settling; design notes, Metastability at ss_cold) |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.79 | 0.91 | 0.45 | met, but a draw on metastability at ss_cold: with EN rising at 3.6 ns the record reads 1.035 ns outside CI (three attempts recorded; design notes, Metastability at ss_cold) |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
 | clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 | met |
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 9.3 | 23.8 | 0 | met |
@@ -63,7 +63,7 @@ The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-f
 
 ![drawn ring](doc/ring_layout.png)
 
-The main curves of a tt record are below (`scripts/plot_convert.py`, from `convert` at tt on the sources of 6d2a454, outside CI, whose circuits are those of the CI run of be609f0; it read 45.53 dB, as that run did). The datasheet is `doc/datasheet.md`.
+The main curves of a tt record are below (`scripts/plot_convert.py`, from `convert` at tt on the sources of abcf839, outside CI, with the sine running from time zero; it read 48.97 dB). The datasheet is `doc/datasheet.md`.
 
 ![convert at tt](doc/convert_record.png)
 

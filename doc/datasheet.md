@@ -48,7 +48,7 @@ The three sign-off corners are tt (typical, 1.2 V, 3.3 V, 27 C), ss_cold (slow, 
 
 ## Results
 
-Every figure comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone, 8 cores). The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone, 8 cores), except the convert records, the model's copy of them and the sampler settling, which come from the CI run of abcf839, where the sine runs from time zero. The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -60,8 +60,8 @@ Every figure comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone
 | Smallest rise of the mean code between DC levels (codes) | extracted ring | 1/32 min | 5.25 | 3.69 | 6.53 |
 | Zero-input offset (codes), untrimmed | extracted ring | reported | 0 | -0.03 | -0.06 |
 | Start-up to fundamental mode (ns) | extracted ring | 20 max | 14.2 | 15.4 | 12.5 |
-| SNDR of a 128-sample record, -6 dBFS at fs/128 (dB) | extracted ring | 38 min | 45.5 | 38.0 | 38.8 |
-| Sampler output settling after CLK falls (ns) | extracted ring | 1.0 max | 0.54 | 1.65 | 0.41 |
+| SNDR of a 128-sample record, -6 dBFS at fs/128 (dB) | extracted ring | 38 min | 49.0 | 46.3 | 45.3 |
+| Sampler output settling after CLK falls (ns) | extracted ring | 1.0 max | 0.79 | 0.91 | 0.45 |
 | Fast ring at +-0.8 and +-2.0 V (MHz) | extracted ring | 450 max | 286.9 | 210.2 | 341.4 |
 | Starved ring at +-0.8 and +-2.0 V (MHz) | extracted ring | 20 to 45 | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 |
 | Clock skew, CKM and CKMB leaves (ps) | schematic | 15 max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 |
@@ -72,9 +72,9 @@ Every figure comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone
 | SNR at -1 dBFS in 15.6 MHz (dB), estimate with noise | model | 49 min | 52.3 | 50.9 | 52.9 |
 | SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 42.6 | 40.0 | 41.4 |
 | Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -1.40 | -1.82 | -1.89 |
-| SNDR of the convert record in the model, noiseless, from the transistor rings' start state (dB) | model | within 3 dB of the transistors' | 42.6 | 39.2 | 40.2 |
+| SNDR of the convert record in the model, noiseless, from the transistor rings' start state (dB) | model | within 3 dB of the transistors' | 40.2 (missed) | 39.8 (missed) | 42.4 |
 
-The 128-sample SNDR record is a draw on the rings' start state, so its ss_cold figure stands only 0.03 dB above the row. At ss_cold one sampler output settled 1.65 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
+The 128-sample SNDR record is a draw on the rings' start state. Its sine runs from time zero, and at ss_cold with EN rising at 3.6, 5.2 and 6.8 ns in place of 2 ns it read 39.1, 40.4 and 44.5 dB (outside runs on the sources of abcf839). With EN at 3.6 ns one sampler output settled 1.035 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
 
 ## Curves
 
@@ -84,7 +84,7 @@ The tuning curves of both rings at the three corners (`scripts/plot_tune.py`, fr
 
 ![convert record](convert_record.png)
 
-A 128-sample record of a -6 dBFS sine at fs/128 and its spectrum (`scripts/plot_convert.py`, from `convert` at tt on the sources of 6d2a454, outside CI, SNDR 45.53 dB).
+A 128-sample record of a -6 dBFS sine at fs/128 and its spectrum (`scripts/plot_convert.py`, from `convert` at tt on the sources of abcf839, outside CI, SNDR 48.97 dB, the sine running from time zero).
 
 ![drawn ring](ring_layout.png)
 
@@ -132,6 +132,7 @@ These stand in `signoff/pending` with their reasons:
 - The macro's power at 0 V, 3.24 mW against 3.2 mW, with IBIAS's source counted.
 - The 45 dB stretch SNDR, which the model misses at every corner (40.0 to 42.6 dB).
 - The encoder's power of 4.20 mW against a budget of 1.2 mW.
-- Sampler settling at ss_cold (1.65 ns against 1.0 ns), a draw on metastability with three attempts recorded.
+- Sampler settling at ss_cold, met in the CI record (0.91 ns) but 1.035 ns with EN rising at 3.6 ns, a draw on metastability.
+- The model's convert record 8.8 and 6.5 dB below the transistors' at tt and ss_cold, against the project's goal of 3 dB: the model is pessimistic at -6 dBFS.
 - Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
 - Sampler settling in the block testbench at ss with best-case passives (1.10 ns), the tuning window shorter than one slow ring period, and the merged-finger extraction reading about 8% fast.
