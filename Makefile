@@ -15,12 +15,17 @@ all: netlists layout extract
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym
+# The schematic is netlisted from its own folder, and its log sits beside the netlist.
+define netlist_schematic
 	@mkdir -p $(@D) $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<) > $(abspath $(@D))/$*.log 2>&1 \
-	  || { cat $(abspath $(@D))/$*.log; rm -f $(abspath $@); exit 1; }
+	cd $(<D) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<) > $(abspath $(basename $@)).log 2>&1 \
+	  || { cat $(abspath $(basename $@)).log; rm -f $(abspath $@); exit 1; }
 	@test -s $@
+endef
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	$(netlist_schematic)
 
 # CANDIDATE RINGS
 # Two candidate rings for the next stage of the design, run outside CI from
@@ -31,11 +36,7 @@ CANDIDATES := build/candidates/rail/rail_bias.spice build/candidates/rail/rail_s
 candidates: $(NETLISTS) $(CANDIDATES)
 
 build/candidates/%.spice: xschem/candidates/%.sch xschem/candidates/%.sym
-	@mkdir -p $(@D) $(HOME)/.xschem
-	cd $(<D) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<) > $(abspath $(@D))/$(notdir $*).log 2>&1 \
-	  || { cat $(abspath $(@D))/$(notdir $*).log; rm -f $(abspath $@); exit 1; }
-	@test -s $@
+	$(netlist_schematic)
 
 # PYTHON PACKAGES
 # The benches' post-processing needs numpy and scipy, so they are checked before any
