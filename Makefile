@@ -95,13 +95,21 @@ signoff: deps netlists layout extract
 	@cat signoff/pending
 
 # CPU ACCOUNT
-# time20 runs once on the same machine, so the account reads in machine-free units.
-# Its deck simulates the frozen first cut (scripts/freeze_yardstick.py), so the unit
-# does not grow with the design.
+# time20 simulates the frozen first cut (scripts/freeze_yardstick.py), so the unit does
+# not grow with the design. The benches run with every core busy, and one copy alone runs
+# faster than each of several at once (design notes, CPU account), so the account divides
+# by the median of one copy per core run together. The alone figure is printed beside it.
+COPIES := $(shell nproc)
 cpu:
 	@mkdir -p build/cpu
 	/usr/bin/time -f "%U %S" -o build/cpu/time20.txt signoff sim benches/outside/yardstick.toml time20 --corner tt --out build/time20
+	@pids=""; for copy in $$(seq 1 $(COPIES)); do \
+	  /usr/bin/time -f "%U %S" -o build/cpu/time20_loaded_$$copy.txt \
+	    signoff sim benches/outside/yardstick.toml time20 --corner tt --out build/time20_loaded/$$copy \
+	    > build/cpu/time20_loaded_$$copy.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || { echo "a loaded time20 copy failed"; exit 1; }; done
 	python3 scripts/cpu_account.py build/cpu/time20.txt \
+	  --loaded $(foreach copy,$(shell seq 1 $(COPIES)),build/cpu/time20_loaded_$(copy).txt) -- \
 	  $(foreach config,$(CONFIGS),build/cpu/$(basename $(notdir $(config))).txt:build/signoff/$(basename $(notdir $(config))))
 
 test: netlists unit signoff cpu

@@ -44,27 +44,61 @@ def read_seconds(path):
         raise SystemExit(f"cpu account: no CPU time in {path}")
 
 
+def median(values):
+    """Middle value, or the mean of the two middle values."""
+    if not values:
+        raise SystemExit("cpu account: no loaded time20 copy")
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    if len(ordered) % 2:
+        return ordered[middle]
+    return (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def parse(argv):
+    """TIME20_ALONE --loaded FILE ... -- CONFIG_FILE:RUN_FOLDER ..."""
+    try:
+        loaded_at = argv.index("--loaded")
+        runs_at = argv.index("--")
+    except ValueError:
+        raise SystemExit("usage: cpu_account.py TIME20_ALONE --loaded TIME20_COPY ... -- "
+                         "CONFIG_FILE:RUN_FOLDER ...")
+    alone = argv[1:loaded_at]
+    loaded = argv[loaded_at + 1:runs_at]
+    runs = argv[runs_at + 1:]
+    if len(alone) != 1 or not loaded or not runs:
+        raise SystemExit("usage: cpu_account.py TIME20_ALONE --loaded TIME20_COPY ... -- "
+                         "CONFIG_FILE:RUN_FOLDER ...")
+    return alone[0], loaded, runs
+
+
 def main(argv):
-    if len(argv) < 3:
-        raise SystemExit("usage: cpu_account.py TIME20_FILE CONFIG_FILE:RUN_FOLDER ...")
-    time20 = read_seconds(pathlib.Path(argv[1]))
-    if time20 <= 0:
+    alone_file, loaded_files, runs = parse(argv)
+    alone = read_seconds(pathlib.Path(alone_file))
+    copies = [read_seconds(pathlib.Path(name)) for name in loaded_files]
+    time20 = median(copies)
+    if alone <= 0 or time20 <= 0:
         raise SystemExit("cpu account: time20 took no CPU time")
-    print(f"time20 on this machine: {time20:.0f} CPU s")
+
+    # The benches run with every core busy, so the unit is time20 under the same load.
+    print(f"time20 alone on this machine: {alone:.0f} CPU s")
+    print(f"time20 with {len(copies)} copies at once: median {time20:.0f} CPU s "
+          f"(lowest {min(copies):.0f}, highest {max(copies):.0f})")
     print(f"{'configuration':<12} {'bench':<10} {'runs':>5} {'CPU s':>9} {'time20 runs':>12}")
     grand = 0.0
-    for entry in argv[2:]:
+    for entry in runs:
         cpu_file, _, folder = entry.partition(":")
         total = read_seconds(pathlib.Path(cpu_file))
         name = pathlib.Path(folder).name
         benches = bench_seconds(pathlib.Path(folder))
         if not benches:
             raise SystemExit(f"cpu account: no ngspice analysis time under {folder}")
-        for bench, (runs, seconds) in sorted(benches.items()):
-            print(f"{name:<12} {bench:<10} {runs:>5} {seconds:>9.0f} {seconds / time20:>12.1f}")
+        for bench, (count, seconds) in sorted(benches.items()):
+            print(f"{name:<12} {bench:<10} {count:>5} {seconds:>9.0f} {seconds / time20:>12.1f}")
         print(f"{name:<12} {'(all)':<10} {'':>5} {total:>9.0f} {total / time20:>12.1f}")
         grand += total
-    print(f"total {grand:.0f} CPU s, {grand / time20:.1f} time20 runs")
+    print(f"total {grand:.0f} CPU s, {grand / time20:.1f} time20 runs under load "
+          f"({grand / alone:.1f} against time20 alone)")
 
 
 if __name__ == "__main__":

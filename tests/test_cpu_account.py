@@ -48,18 +48,57 @@ def test_missing_time_file_fails(tmp_path):
         cpu_account.read_seconds(tmp_path / "none.txt")
 
 
+def account(tmp_path, alone, copies, runs):
+    (tmp_path / "alone.txt").write_text(alone)
+    loaded = []
+    for index, text in enumerate(copies):
+        (tmp_path / f"copy{index}.txt").write_text(text)
+        loaded.append(str(tmp_path / f"copy{index}.txt"))
+    return ["cpu_account.py", str(tmp_path / "alone.txt"), "--loaded", *loaded, "--", *runs]
+
+
 def test_folder_without_runs_fails(tmp_path):
-    (tmp_path / "time20.txt").write_text("100 0\n")
     (tmp_path / "config.txt").write_text("1000 0\n")
+    argv = account(tmp_path, "100 0\n", ["150 0\n"], [f"{tmp_path / 'config.txt'}:{tmp_path / 'empty'}"])
     with pytest.raises(SystemExit):
-        cpu_account.main(["cpu_account.py", str(tmp_path / "time20.txt"), f"{tmp_path / 'config.txt'}:{tmp_path / 'empty'}"])
+        cpu_account.main(argv)
 
 
-def test_ratio_in_time20_runs(tmp_path, capsys):
+def test_ratio_in_loaded_time20_runs(tmp_path, capsys):
     write_run(tmp_path / "traphos", "tune", "tt", [300.0])
-    (tmp_path / "time20.txt").write_text("99 1\n")
     (tmp_path / "config.txt").write_text("400 0\n")
-    cpu_account.main(["cpu_account.py", str(tmp_path / "time20.txt"), f"{tmp_path / 'config.txt'}:{tmp_path / 'traphos'}"])
+    copies = ["99 1\n", "300 0\n", "90 0\n"]
+    argv = account(tmp_path, "50 0\n", copies, [f"{tmp_path / 'config.txt'}:{tmp_path / 'traphos'}"])
+    cpu_account.main(argv)
     out = capsys.readouterr().out
-    assert "total 400 CPU s, 4.0 time20 runs" in out
+    assert "median 100 CPU s (lowest 90, highest 300)" in out
+    assert "total 400 CPU s, 4.0 time20 runs under load (8.0 against time20 alone)" in out
     assert "traphos      tune           1       300          3.0" in out
+
+
+@pytest.mark.parametrize("values, middle", [([1.0, 5.0, 2.0], 2.0), ([5.0, 2.0, 1.0], 2.0),
+                                            ([4.0, 1.0, 3.0, 10.0], 3.5), ([10.0, 3.0, 1.0, 4.0], 3.5)])
+def test_median(values, middle):
+    assert cpu_account.median(values) == pytest.approx(middle)
+
+
+def test_no_loaded_copy_fails(tmp_path):
+    (tmp_path / "config.txt").write_text("400 0\n")
+    argv = account(tmp_path, "100 0\n", [], [f"{tmp_path / 'config.txt'}:{tmp_path}"])
+    with pytest.raises(SystemExit):
+        cpu_account.main(argv)
+
+
+def test_garbled_loaded_copy_fails(tmp_path):
+    write_run(tmp_path / "traphos", "tune", "tt", [300.0])
+    (tmp_path / "config.txt").write_text("400 0\n")
+    argv = account(tmp_path, "100 0\n", ["120 0\n", "Command terminated by signal 9\n"],
+                   [f"{tmp_path / 'config.txt'}:{tmp_path / 'traphos'}"])
+    with pytest.raises(SystemExit):
+        cpu_account.main(argv)
+
+
+def test_missing_separator_fails(tmp_path):
+    (tmp_path / "alone.txt").write_text("100 0\n")
+    with pytest.raises(SystemExit):
+        cpu_account.main(["cpu_account.py", str(tmp_path / "alone.txt"), "x.txt:folder"])
