@@ -18,15 +18,35 @@ class CurveError(ValueError):
     pass
 
 
+def per_level(levels, value, name):
+    """One value for all levels, or one a level."""
+    if np.ndim(value) == 0:
+        return np.full(len(levels), float(value))
+    if len(value) != len(levels):
+        raise CurveError(f"{len(value)} {name} values for {len(levels)} levels")
+    return np.array(value, dtype=float)
+
+
+def windows(levels, first=FIRST, segment=SEGMENT, settle=SETTLE):
+    """(start, stop) of each level's reading, its segment after the settling time.
+    The first level also holds from time zero to first."""
+    lengths = per_level(levels, segment, "segment")
+    settling = per_level(levels, settle, "settle")
+    if np.any(lengths <= settling):
+        raise CurveError("a segment leaves nothing to read after its settling time")
+    ends = first + np.cumsum(lengths)
+    return [(float(end - length + wait), float(end)) for end, length, wait in zip(ends, lengths, settling)]
+
+
 def staircase(levels, first=FIRST, segment=SEGMENT):
-    """PWL points (time, differential input) of DC levels held segment each, the first
-    from time zero to first + segment."""
+    """PWL points (time, differential input) of DC levels held one segment each, the
+    first from time zero to first + its segment."""
     points = [(0.0, levels[0])]
-    for k, level in enumerate(levels):
-        stop = first + segment * (k + 1)
+    ends = first + np.cumsum(per_level(levels, segment, "segment"))
+    for k, (level, stop) in enumerate(zip(levels, ends)):
         if k:
-            points.append((first + segment * k + 0.1e-9, level))
-        points.append((stop, level))
+            points.append((float(ends[k - 1]) + 0.1e-9, level))
+        points.append((float(stop), level))
     return points
 
 
@@ -35,12 +55,12 @@ def pwl(points, sign):
     return f"pwl({text})"
 
 
-def deck(title, levels):
+def deck(title, levels, segment=SEGMENT):
     """ngspice deck of the transconductor and two rings with the samplers' input loads,
     as in tune, at the given DC levels."""
     benches = ROOT / "benches"
-    stop = FIRST + SEGMENT * len(levels)
-    points = staircase(levels)
+    points = staircase(levels, segment=segment)
+    stop = points[-1][0]
     loop = phases.loop_names("pa", "na") + phases.loop_names("pb", "nb")
     preset = []
     for ring in "ab":
@@ -116,7 +136,7 @@ def simulate(run, name, text):
     return log_text
 
 
-def measure(raw_path, levels):
+def measure(raw_path, levels, segment=SEGMENT, settle=SETTLE):
     """Input read back and both ring frequencies (Hz) at each level of the staircase."""
     data = rawfile.read_raw(raw_path)
     time = data["time"]
@@ -125,9 +145,7 @@ def measure(raw_path, levels):
     loop_b = [rawfile.voltage(data, name) for name in phases.loop_names("pb", "nb")]
     vin = rawfile.voltage(data, "inp") - rawfile.voltage(data, "inn")
     measured, fa, fb = [], [], []
-    for k, level in enumerate(levels):
-        start = FIRST + SEGMENT * k + SETTLE
-        stop = FIRST + SEGMENT * (k + 1)
+    for level, (start, stop) in zip(levels, windows(levels, segment=segment, settle=settle)):
         window = (time >= start) & (time <= stop)
         measured.append(float(np.mean(vin[window])))
         if abs(measured[-1] - level) > 0.01:
