@@ -43,9 +43,9 @@ def staircase():
 def model_gain(run):
     """The model's slope through its mean codes at the five levels, with ring curves
     measured at the same levels on the transconductor and extracted rings."""
-    deck = curves.deck("Traphos codes, ring curves of the model at five DC inputs", LEVELS)
+    deck = curves.deck("Traphos codes, ring curves of the model at five DC inputs", LEVELS, curves.MODEL_SEGMENT)
     curves.simulate(run, "curves", deck)
-    vin, fa, fb = curves.measure(run / "curves.raw", LEVELS)
+    vin, fa, fb = curves.measure(run / "curves.raw", LEVELS, curves.MODEL_SEGMENT, curves.MODEL_SETTLE)
     table = run / "curves.txt"
     curves.write_table(table, vin, fa, fb)
     binary = model.build(run, model.POLE_NS)

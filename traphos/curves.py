@@ -13,6 +13,12 @@ SEGMENT = 17e-9
 SETTLE = 9e-9
 COMMON_MODE = 1.0
 
+# The model's curves hold each in-range level longer than tune does. The ring bias
+# settles slowest at the slow end of a ring, and read 9 ns after its step ring A at
+# -0.3 V came out 2.7 MHz low at tt (design notes, Model curves).
+MODEL_SEGMENT = 32e-9
+MODEL_SETTLE = 16e-9
+
 
 class CurveError(ValueError):
     pass
