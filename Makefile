@@ -31,6 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Two candidate rings for the next stage of the design, run outside CI from
 # benches/outside/candidates (design notes, Candidate rings).
 CANDIDATES := build/candidates/rail/rail_bias.spice build/candidates/rail/rail_stage.spice \
+  build/candidates/rail/rail_front.spice \
   build/candidates/light/vco_bias.spice build/candidates/light/vco_stage.spice
 
 candidates: $(NETLISTS) $(CANDIDATES)
