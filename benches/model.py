@@ -13,6 +13,8 @@ SAMPLE_RATE = 500e6
 FULL_SCALE = 0.4
 IN_RANGE = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
 BEYOND = [0.8, 2.0, -0.8, -2.0]
+CURVE_SEGMENT = [curves.MODEL_SEGMENT] * len(IN_RANGE) + [curves.SEGMENT] * len(BEYOND)
+CURVE_SETTLE = [curves.MODEL_SETTLE] * len(IN_RANGE) + [curves.SETTLE] * len(BEYOND)
 
 # TONES
 # 16384 samples with the tone in bin 127 (3.88 MHz), after 512 samples that let the
@@ -41,6 +43,7 @@ NOISE_DECK = """* Traphos model noise, transconductor, ring bias and one ring st
 .include {netlist}
 .include {root}/build/xschem/vco_bias.spice
 .include {root}/build/xschem/vco_stage.spice
+.include {root}/benches/sampler_input.spice
 
 * SUPPLIES AND BIAS CURRENT
 vdd vdd 0 {{vdd}}
@@ -83,6 +86,19 @@ rfbn soutn sinn 1g
 cholp sinp 0 1
 choln sinn 0 1
 
+* A RING NODE'S LOAD ON EACH OUTPUT
+* The next stage's inputs, a sampler input and the mean wiring of the ring's loop nodes.
+* The next stage's outputs carry a sampler input and the wiring too, so that its gain,
+* and with it the Miller part of its input load, is that of a loaded stage. The sampler
+* clocks are held low, the lighter of their two states, which reads 2% more stage noise
+* than clocks held high.
+xnext vdd 0 vbps vbns soutn soutp nextp nextn prea preba vco_stage
+xsamplep soutp 0 vdd 0 sampler_input
+xsamplen soutn 0 vdd 0 sampler_input
+xsamplenextp nextp 0 vdd 0 sampler_input
+xsamplenextn nextn 0 vdd 0 sampler_input
+{wiring}
+
 * ngspice has no noise analysis with KLU, which the header selects.
 .options sparse
 .control
@@ -107,17 +123,26 @@ NOISE_ROWS = WARM_UP + RECORD + 2
 BAND = 15.6e6
 
 
-def noise_terms(run, vdd, frequency):
+def noise_terms(run, slew, frequency):
     """Noise rows for the model from the .noise runs, and the estimates they carry.
 
     The transconductor's differential noise enters both rings as input. Each ring's
     bias adds its own input-referred noise, the larger of its VBP and VBN paths with
     the transconductor's share taken out. One stage's output noise at its switching
-    point, above the transition band, gives the jitter of each transition, and the
-    transitions of a sample add up as a random walk of the phase. The stage's bias is
-    filtered, so its noise is the stage's own.
+    point, above the transition band and under a ring node's load, over the slew of the
+    running ring's nodes gives the jitter of each transition, and the transitions of a
+    sample add up as a random walk of the phase. The stage's bias is filtered, so its
+    noise is the stage's own.
     """
-    deck = NOISE_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    loop = [name.upper() for name in phases.loop_names("p", "n")]
+    wiring = np.array(list(noise.node_wiring(os.environ["SIGNOFF_NETLIST"], "ring", loop).values()))
+    load = float(np.mean(wiring))
+    print(f"note: wiring on the ring's loop nodes {wiring.min() * 1e15:.1f} to {wiring.max() * 1e15:.1f} fF, {load * 1e15:.2f} fF on the noise deck's nodes")
+    if load > 0:
+        wires = "\n".join(f"cwire{node} {node} 0 {load:.4e}" for node in ("soutp", "soutn", "nextp", "nextn"))
+    else:
+        wires = "* The ring in this run carries no wiring."
+    deck = NOISE_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, wiring=wires)
     curves.simulate(run, "noise", deck)
     gm_f, gm_density = noise.read_density(run / "noise_gm.txt")
     vbp_f, vbp_density = noise.read_density(run / "noise_vbp.txt")
@@ -131,7 +156,7 @@ def noise_terms(run, vdd, frequency):
     # Stage jitter).
     stage_rms = noise.band_rms(stage_f, stage_density, noise.transition_band(frequency), stage_f[-1])
     print(f"note: stage noise over the whole band {noise.band_rms(stage_f, stage_density, stage_f[0], stage_f[-1]) * 1e3:.4f} mV")
-    transition_jitter, sample_jitter = noise.ring_jitter(stage_rms, vdd, frequency, SAMPLE_RATE)
+    transition_jitter, sample_jitter = noise.ring_jitter(stage_rms, slew, frequency, SAMPLE_RATE)
 
     rows = np.column_stack([
         noise.shaped(gm_f, gm_density, NOISE_ROWS, SAMPLE_RATE, np.random.default_rng(11)),
@@ -150,8 +175,24 @@ def noise_terms(run, vdd, frequency):
     print(f"noise_estimate_gm_uv = {noise.band_rms(gm_f, gm_density, low, BAND) * 1e6:.3f}")
     print(f"noise_estimate_bias_uv = {noise.band_rms(gm_f, bias_density, low, BAND) * 1e6:.3f}")
     print(f"noise_estimate_stage_mv = {stage_rms * 1e3:.4f}")
+    print(f"noise_estimate_slew_v_per_ns = {slew * 1e-9:.4f}")
     print(f"noise_estimate_jitter_fs = {transition_jitter * 1e15:.3f}")
     return path
+
+
+def loop_slew(raw_path, levels):
+    """Slew (V/s) of both rings' loop nodes at zero input, read from the curve run at
+    mid-supply, as noise.effective_slew takes it."""
+    data = rawfile.read_raw(raw_path)
+    time = data["time"]
+    vdd = float(np.median(rawfile.voltage(data, "vdd")))
+    start, stop = curves.windows(levels, segment=CURVE_SEGMENT, settle=CURVE_SETTLE)[levels.index(0.0)]
+    waves = [rawfile.voltage(data, name) for name in phases.loop_names("pa", "na") + phases.loop_names("pb", "nb")]
+    slopes = noise.crossing_slews(time, waves, vdd / 2, start, stop)
+    rising, falling = slopes[slopes > 0], -slopes[slopes < 0]
+    print(f"note: loop node slew at 0 V, median {np.median(rising) * 1e-9:.3f} V/ns rising ({rising.size} edges), "
+          f"{np.median(falling) * 1e-9:.3f} V/ns falling ({falling.size} edges)")
+    return noise.effective_slew(slopes)
 
 
 def start_state(run):
@@ -216,8 +257,8 @@ def main():
 
     # CURVES FROM TRANSISTORS
     levels = IN_RANGE + BEYOND
-    curves.simulate(run, "curves", curves.deck("Traphos model curves, transconductor and extracted rings at DC levels", levels))
-    vin, fa, fb = curves.measure(run / "curves.raw", levels)
+    curves.simulate(run, "curves", curves.deck("Traphos model curves, transconductor and extracted rings at DC levels", levels, CURVE_SEGMENT))
+    vin, fa, fb = curves.measure(run / "curves.raw", levels, CURVE_SEGMENT, CURVE_SETTLE)
     table = run / "curves.txt"
     curves.write_table(table, vin, fa, fb)
     for level, a, b in zip(levels, fa, fb):
@@ -227,7 +268,7 @@ def main():
     binary = model.build(run, model.POLE_NS)
     levels_sorted, fa_sorted, fb_sorted = curves.read_table(table)
     middle = float(np.interp(0.0, levels_sorted, (fa_sorted + fb_sorted) / 2))
-    rows = noise_terms(run, float(os.environ["SIGNOFF_VDD"]), middle)
+    rows = noise_terms(run, loop_slew(run / "curves.raw", levels), middle)
     start = start_state(run)
 
     # FIGURES WITH AND WITHOUT NOISE

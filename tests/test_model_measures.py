@@ -87,9 +87,110 @@ def test_own_density_never_goes_negative():
 
 
 def test_ring_jitter_known_answer():
-    transition, sample = noise.ring_jitter(1.92e-3, 1.2, 250e6, 500e6)
+    transition, sample = noise.ring_jitter(1.92e-3, 4.8e9, 250e6, 500e6)
     assert transition == pytest.approx(4e-13)
     assert sample == pytest.approx(4 * 4e-13 * 250e6)
+    # twice the slew halves the jitter
+    assert noise.ring_jitter(1.92e-3, 9.6e9, 250e6, 500e6)[0] == pytest.approx(2e-13)
+
+
+@pytest.mark.parametrize("slew", [0.0, -4.8e9, np.nan])
+def test_ring_jitter_needs_a_positive_slew(slew):
+    with pytest.raises(noise.NoiseError):
+        noise.ring_jitter(1.92e-3, slew, 250e6, 500e6)
+
+
+# SLEW
+
+def loop_of_sines(amplitude, frequency, count=4):
+    time = np.arange(0, 20e-9, 1e-12)
+    waves = [amplitude * (1 + np.sin(2 * np.pi * frequency * time + k + 0.5)) for k in range(count)]
+    return time, waves
+
+
+def test_crossing_slews_of_a_sine():
+    time, waves = loop_of_sines(0.6, 200e6)
+    slopes = noise.crossing_slews(time, waves, 0.6, 5e-9, 15e-9)
+    peak = 2 * np.pi * 200e6 * 0.6
+    assert slopes[slopes > 0] == pytest.approx(peak, rel=1e-4)
+    assert slopes[slopes < 0] == pytest.approx(-peak, rel=1e-4)
+    # two periods of four waves, each crossing twice a period
+    assert slopes.size == 16
+
+
+def test_crossing_slews_keep_to_the_window():
+    time, waves = loop_of_sines(0.6, 200e6, count=1)
+    assert noise.crossing_slews(time, waves, 0.6, 0.0, 20e-9).size == 8
+    assert noise.crossing_slews(time, waves, 0.6, 0.0, 10e-9).size == 4
+
+
+def test_effective_slew_averages_jitter_power():
+    # a rising edge of 2 V/ns and a falling one of 1 V/ns
+    time = np.array([0.0, 0.5e-9, 1.5e-9, 3e-9, 4e-9])
+    wave = np.array([0.0, 1.0, 1.0, -0.5, -0.5])
+    slopes = noise.crossing_slews(time, [wave], 0.5, 0.0, 4e-9)
+    assert sorted(slopes) == pytest.approx([-1e9, 2e9])
+    assert noise.effective_slew(slopes) == pytest.approx(1e9 / np.sqrt((1 + 0.25) / 2))
+
+
+@pytest.mark.parametrize("wave", [np.full(20000, 1.2), np.full(20000, np.nan), np.zeros(5)])
+def test_crossing_slews_of_a_stopped_or_bad_node_fail(wave):
+    time, waves = loop_of_sines(0.6, 200e6, count=2)
+    with pytest.raises(noise.NoiseError):
+        noise.crossing_slews(time, waves + [wave], 0.6, 5e-9, 15e-9)
+
+
+@pytest.mark.parametrize("slopes", [[], [1e9, 0.0], [1e9, np.inf]])
+def test_effective_slew_refuses_bad_slopes(slopes):
+    with pytest.raises(noise.NoiseError):
+        noise.effective_slew(slopes)
+
+
+# WIRING
+
+NETLIST = """* wiring
+.subckt other P0 N0
+C0 P0 0 1p
+.ends other
+.subckt ring VDD VSS P0
++ N0
+Cw0 P0 VSS 1.2e-14
+Cw1 P0 N0 1.5e-15
+Cw2 N0 inner 2f
+xwire N0 VSS cparasitic c=10f
+XM1 P0 N0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends ring
+"""
+
+
+def test_node_wiring_sums_every_capacitor_on_a_node(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    wiring = noise.node_wiring(tmp_path / "cells.spice", "ring", ["P0", "N0", "P1"])
+    assert wiring["p0"] == pytest.approx(13.5e-15)
+    assert wiring["n0"] == pytest.approx(13.5e-15)
+    assert wiring["p1"] == 0.0
+
+
+@pytest.mark.parametrize("text, cell", [
+    (NETLIST, "absent"),
+    (NETLIST.replace("1.2e-14", "1.2e-1x4"), "ring"),
+    (NETLIST.replace("c=10f", "w=10f"), "ring"),
+    (NETLIST.replace(".ends ring\n", ""), "ring"),
+])
+def test_node_wiring_of_a_bad_netlist_fails(tmp_path, text, cell):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.node_wiring(tmp_path / "cells.spice", cell, ["P0"])
+
+
+def test_node_wiring_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.node_wiring(tmp_path / "absent.spice", "ring", ["P0"])
+
+
+@pytest.mark.parametrize("text, value", [("10f", 1e-14), ("3.3meg", 3.3e6), ("1.5e-15", 1.5e-15), ("2m", 2e-3), ("4.7pF", 4.7e-12)])
+def test_spice_number(text, value):
+    assert noise.spice_number(text) == pytest.approx(value)
 
 
 def test_transition_band_holds_the_charge_of_one_stage_delay():

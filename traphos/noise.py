@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import scipy.fft
 
@@ -68,13 +70,115 @@ def transition_band(frequency):
     return 32 * frequency / (2 * np.pi ** 2)
 
 
-def ring_jitter(stage_rms, vdd, frequency, rate):
+def crossing_slews(time, waves, level, start, stop):
+    """Slope (V/s, signed) of every crossing of level inside [start, stop], over all waves.
+
+    Each slope is that of the time step that holds the crossing. Every wave must cross
+    both ways inside the window, so a stopped node fails.
+    """
+    time = np.asarray(time, dtype=float)
+    slopes = []
+    for index, wave in enumerate(waves):
+        wave = np.asarray(wave, dtype=float) - level
+        if wave.shape != time.shape or time.size < 2 or not np.all(np.isfinite(wave)):
+            raise NoiseError(f"wave {index} must be finite and as long as the time")
+        below = wave < 0
+        steps = np.nonzero(below[:-1] != below[1:])[0]
+        steps = steps[(time[steps] >= start) & (time[steps + 1] <= stop)]
+        found = (wave[steps + 1] - wave[steps]) / (time[steps + 1] - time[steps])
+        if not (np.any(found > 0) and np.any(found < 0)):
+            raise NoiseError(f"wave {index} does not cross {level:g} V both ways between {start:g} and {stop:g} s")
+        slopes.append(found)
+    if not slopes:
+        raise NoiseError("no waves")
+    return np.concatenate(slopes)
+
+
+def effective_slew(slopes):
+    """The slew (V/s) that gives the mean jitter power of transitions at these slopes.
+
+    A noise voltage v on an edge of slope s moves it by v / s, so the powers average
+    as 1 / s^2.
+    """
+    slopes = np.abs(np.asarray(slopes, dtype=float))
+    if slopes.size == 0 or not np.all(np.isfinite(slopes)) or np.any(slopes == 0):
+        raise NoiseError("need finite, non-zero slopes")
+    return float(1 / np.sqrt(np.mean(1 / slopes ** 2)))
+
+
+def ring_jitter(stage_rms, slew, frequency, rate):
     """Jitter of one transition (s) and the ring's phase noise over one sample (cycles).
 
-    A stage's output slews at about 16 VDD f, and 32 f / rate transitions of
-    independent jitter fall in one sample.
+    A transition's jitter is the stage's noise over the slew of the ring's nodes, and
+    32 f / rate transitions of independent jitter fall in one sample.
     """
-    if not (stage_rms >= 0 and vdd > 0 and frequency > 0 and rate > 0):
-        raise NoiseError("need a non-negative noise voltage and positive supply, frequency and rate")
-    transition = stage_rms / (16 * vdd * frequency)
+    if not (stage_rms >= 0 and slew > 0 and frequency > 0 and rate > 0):
+        raise NoiseError("need a non-negative noise voltage and positive slew, frequency and rate")
+    transition = stage_rms / slew
     return transition, float(np.sqrt(32 * frequency / rate) * transition * frequency)
+
+
+SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 1.2e-15, 10f or 3.3meg (units after the suffix ignored)."""
+    text = text.lower()
+    head = text.rstrip("abcdefghijklmnopqrstuvwxyz")
+    letters = text[len(head):]
+    scale = next((value for suffix, value in SCALES if letters.startswith(suffix)), 1.0)
+    try:
+        value = float(head) * scale
+    except ValueError as error:
+        raise NoiseError(f"not a number: {text}") from error
+    if not np.isfinite(value):
+        raise NoiseError(f"not a finite number: {text}")
+    return value
+
+
+def node_wiring(path, cell, nodes):
+    """Wiring capacitance (F) on each of the given ports of one subcircuit in a netlist.
+
+    Plain capacitors and the kit's cparasitic count, each on both of its nets, so a
+    coupling capacitor loads both of its nodes. A port with no capacitor reads zero,
+    as in a schematic.
+    """
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NoiseError(f"{path}: {error}") from error
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    totals = {node.lower(): 0.0 for node in nodes}
+    inside = False
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            continue
+        if key.startswith(".ends"):
+            if inside:
+                return totals
+            continue
+        if not inside:
+            continue
+        if key.startswith("c") and len(words) >= 4:
+            value = spice_number(words[3].split("=")[-1])
+        elif key.startswith("x") and any(word.lower() == "cparasitic" for word in words[3:]):
+            given = [word.split("=", 1)[1] for word in words if word.lower().startswith("c=")]
+            if len(given) != 1:
+                raise NoiseError(f"{path}: {line.strip()} gives no single c=")
+            value = spice_number(given[0])
+        else:
+            continue
+        for net in {words[1].lower(), words[2].lower()}:
+            if net in totals:
+                totals[net] += value
+    raise NoiseError(f"{path}: no subcircuit {cell}" if not inside else f"{path}: {cell} has no .ends")
