@@ -55,7 +55,7 @@ C {lab_pin.sym} 1280 0 0 0 {name=lMKMG lab=KA}
 C {lab_pin.sym} 1320 0 0 1 {name=lMKMB lab=VSS}
 C {lab_pin.sym} 1320 -30 0 1 {name=lMKMD lab=VBP}
 C {lab_pin.sym} 1320 30 0 1 {name=lMKMS lab=VSS}
-T {Keep-alive of Ika into VBP, 2.5 Ika on the rail.\nThe starved ring runs on this alone} 1240 45 0 0 0.2 0.2 {}
+T {Keep-alive of Ika into VBP, 2.5 Ika on the rail. The starved ring runs on this\nalone, 23 MHz at ss_cold to 44.5 MHz at ff_hot in overload} 1240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MKB l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=lMKBG lab=KA}
 C {lab_pin.sym} 1580 0 0 1 {name=lMKBB lab=VSS}
 C {lab_pin.sym} 1580 -30 0 1 {name=lMKBD lab=CTL}
 C {lab_pin.sym} 1580 30 0 1 {name=lMKBS lab=VSS}
-T {Bleed of Ika. At 3 Ika the low ring reached the dead zone's knee at -0.4 V\n(57 MHz at tt) and tune's linearity rose to 2.4%} 1500 45 0 0 0.2 0.2 {}
+T {Bleed of Ika. The starved side carries at most 1.9 uA at +-0.8 V, inside it at every\ncondition. At 3 Ika the low ring reached the knee at -0.4 V (57 MHz at tt, 2.4%)} 1500 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MKC l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 240 260 0 0 {name=lMPCG lab=VKP}
 C {lab_pin.sym} 280 260 0 1 {name=lMPCB lab=VDD}
 C {lab_pin.sym} 280 290 0 1 {name=lMPCD lab=CLP}
 C {lab_pin.sym} 280 230 0 1 {name=lMPCS lab=VDD}
-T {3.5 Ika against a quarter of the diode current, so the clamp starts\nnear 93 uA of control current, above the 84 uA of full scale at fast and cold} 200 305 0 0 0.2 0.2 {}
+T {3.5 Ika against a quarter of the diode current, so the clamp starts near\n93 uA of control current, above the 90 uA of full scale at fast and cold} 200 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPX l=0.2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}

@@ -1,7 +1,7 @@
 * rail-starved ring VCO block bench
 .include ../../../sampler_input.spice
 
-.param ictl=52.1u stuck=1 en0=0 ten=10n toff=1u
+.param ictl=51.9u stuck=1 en0=0 ten=10n toff=1u
 
 * SUPPLIES AND SOURCES
 Vdd vdd 0 {vdd}
@@ -84,25 +84,30 @@ set num_threads=1
 save v(vdd) i(vdd) v(xring.rail) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15)
 
 * RUN TABLE
-* Runs 0 to 4 start from the stuck state with EN low for 10 ns, and run 2 also gets a 10 ns
-* EN-low pulse at 45 ns. Runs 5 and 6 start enabled from the preset pattern, at the starved
-* current of a +-0.8 V input and at the fast current of +-2 V, and give frequencies only.
-compose cur values 32.2e-6 42.2e-6 52.1e-6 62.1e-6 72.0e-6 13.1e-6 105.8e-6
+* Runs 0 to 4 span the transconductor's full scale at tt (gm_dc) and start from the stuck
+* state with EN low for 10 ns, and run 2 also gets a 10 ns EN-low pulse at 45 ns. Runs 5
+* and 6 start enabled from the preset pattern and give frequencies only. Run 5 takes the
+* largest starved current of a +-0.8 V input over the five conditions (1.84 uA at slow and
+* hot), run 6 the largest fast current at +-2 V (107.3 uA at fast and cold).
+* Run 0 reads 30 ns and run 5 110 ns, so that every node rises twice down to 67 and 19 MHz.
+* Each run goes on 1 ns past its window, because a rise counted in the last time step can
+* be out of reach of meas and leave tl at the previous node's value.
+compose cur values 18.8e-6 35.3e-6 51.9e-6 68.5e-6 85.0e-6 1.84e-6 107.3e-6
 compose stk values 1 1 1 1 1 0 0
 compose enh values 0 0 0 0 0 1 1
-compose tend values 45e-9 45e-9 85e-9 45e-9 45e-9 100e-9 25e-9
+compose tend values 56e-9 46e-9 85e-9 46e-9 46e-9 131e-9 26e-9
 compose wbeg values 25e-9 25e-9 25e-9 25e-9 25e-9 20e-9 5e-9
-compose wend values 45e-9 45e-9 45e-9 45e-9 45e-9 100e-9 25e-9
+compose wend values 55e-9 45e-9 45e-9 45e-9 45e-9 130e-9 25e-9
 compose tpul values 1e-6 1e-6 45e-9 1e-6 1e-6 1e-6 1e-6
 let freq = vector(7)
 let tstart = vector(5)
 let failures = 0
 let trestart = -1
 let idd = -1
-let rail32 = -1
-let rail13 = -1
-let high32 = -1
-let high13 = -1
+let rail19 = -1
+let rail2 = -1
+let high19 = -1
+let high2 = -1
 
 * Rises are counted on the sampled waveform before each measure, so no measure is asked for
 * a crossing that is not there.
@@ -153,11 +158,11 @@ while run < 7
     meas tran vrail avg v(xring.rail) from=$&v_beg to=$&v_wend
     meas tran vhigh max v(p0) from=$&v_beg to=$&v_wend
     if run = 0
-      let rail32 = vrail
-      let high32 = vhigh
+      let rail19 = vrail
+      let high19 = vhigh
     else
-      let rail13 = vrail
-      let high13 = vhigh
+      let rail2 = vrail
+      let high2 = vhigh
     end
   end
 
@@ -238,7 +243,7 @@ end
 
 * FIGURES
 let fmhz = freq / 1e6
-compose x values 32.2 42.2 52.1 62.1 72.0
+compose x values 18.8 35.3 51.9 68.5 85.0
 let y = fmhz[0,4]
 let xm = mean(x)
 let ym = mean(y)
@@ -249,28 +254,28 @@ let tsmax = vecmax(tstart) * 1e9
 let trns = trestart * 1e9
 if failures = 0
   let figure = fmhz[0]
-  echo "f_32_mhz = $&figure"
+  echo "f_19_mhz = $&figure"
   let figure = fmhz[1]
-  echo "f_42_mhz = $&figure"
+  echo "f_35_mhz = $&figure"
   let figure = fmhz[2]
   echo "f_52_mhz = $&figure"
   let figure = fmhz[3]
-  echo "f_62_mhz = $&figure"
+  echo "f_68_mhz = $&figure"
   let figure = fmhz[4]
-  echo "f_72_mhz = $&figure"
+  echo "f_85_mhz = $&figure"
   let figure = fmhz[5]
-  echo "f_13_mhz = $&figure"
+  echo "f_2_mhz = $&figure"
   let figure = fmhz[6]
-  echo "f_106_mhz = $&figure"
+  echo "f_107_mhz = $&figure"
   echo "ring_gain_mhz_per_ua = $&slope"
   echo "ring_linearity_pct = $&lin"
   echo "idd_ua = $&idd"
   echo "ring_startup_ns = $&tsmax"
   echo "ring_restart_ns = $&trns"
-  echo "rail_32_v = $&rail32"
-  echo "node_high_32_v = $&high32"
-  echo "rail_13_v = $&rail13"
-  echo "node_high_13_v = $&high13"
+  echo "rail_19_v = $&rail19"
+  echo "node_high_19_v = $&high19"
+  echo "rail_2_v = $&rail2"
+  echo "node_high_2_v = $&high2"
 else
   echo "ring bench: $&failures checks failed, no figures printed"
 end
