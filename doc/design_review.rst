@@ -404,9 +404,12 @@ Findings
      - The noise deck's stage carries neither the next stage's gates nor the drawn
        wiring, and the slew in the jitter estimate is assumed.
      - Minor
-     - Load the noise stage as a ring node and measure the slew from the loop nodes, for
-       the next ring.
-     - Open, with the next ring.
+     - The noise deck's stage drives the next stage's inputs, a sampler input and the
+       mean wiring of the extracted ring's loop nodes, and the slew is measured from the
+       loop nodes in the model bench's curve run (design notes, Stage load and slew).
+     - ``model`` at every corner and at slow and hot in every CI run, and the unit tests
+       of ``noise.crossing_slews``, ``noise.effective_slew`` and ``noise.node_wiring``.
+       The next ring's own deck follows with that ring.
    * - R31
      - The flow constrained QA and QB at 0.83 ns at slow, where the port table promises
        1.0 ns and the sampler bench at ss with bcs reads 1.10 ns.
