@@ -26,41 +26,51 @@ def device(name, model, drain, gate, source, bulk, w, l, ng, m, note, x, y):
     return text
 
 
-def schematic(cell, pins, devices, notes=()):
+def header(script, pins, notes, top):
+    """Schematic text up to the devices: the generator's note, the junction rule, the
+    cell's notes and its pins."""
     text = "v {xschem version=3.4.4 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-    text += "T {Written by scripts/rail_candidate.py, where the sizes are changed.} 0 -300 0 0 0.25 0.25 {}\n"
-    text += "T {Junctions: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um).} 0 -260 0 0 0.25 0.25 {}\n"
+    text += f"T {{Written by {script}, where the sizes are changed.}} 0 {top} 0 0 0.25 0.25 {{}}\n"
+    text += f"T {{Junctions: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um).}} 0 {top + 40} 0 0 0.25 0.25 {{}}\n"
     for index, note in enumerate(notes):
-        text += f"T {{{note}}} 0 {-220 + 40 * index} 0 0 0.25 0.25 {{}}\n"
+        text += f"T {{{note}}} 0 {top + 80 + 40 * index} 0 0 0.25 0.25 {{}}\n"
     kinds = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
     for index, (pin, direction) in enumerate(pins):
         text += f"C {{{kinds[direction]}}} -300 {40 * index} 0 0 {{name=p{index + 1} lab={pin}}}\n"
-    for index, entry in enumerate(devices):
-        x = 260 + 260 * (index % 8)
-        y = 260 * (index // 8)
-        text += device(*entry, x, y)
-    (HERE / f"{cell}.sch").write_text(text)
+    return text
 
+
+def symbol(cell, pins):
+    """Box symbol with inputs on the left and the other pins on the right."""
     left = [p for p in pins if p[1] == "in"]
     right = [p for p in pins if p[1] != "in"]
-    rows = max(len(left), len(right))
-    bottom = 20 * rows + 10
+    bottom = 20 * max(len(left), len(right)) + 10
     sym = ('v {xschem version=3.4.4 file_version=1.2}\nG {}\nK {type=subcircuit\n'
            'format="@name @pinlist @symname"\ntemplate="name=x1"\n}\nV {}\nS {}\nE {}\n\n')
     sym += f"L 4 -80 -10 80 -10 {{}}\nL 4 -80 {bottom} 80 {bottom} {{}}\n"
     sym += f"L 4 -80 -10 -80 {bottom} {{}}\nL 4 80 -10 80 {bottom} {{}}\n"
     # Pins are listed in the port order of the subcircuit.
     for pin, direction in pins:
+        side = left if direction == "in" else right
+        y = 10 + 20 * side.index((pin, direction))
         if direction == "in":
-            y = 10 + 20 * left.index((pin, direction))
             sym += (f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={pin} dir={direction}}}\n"
                     f"L 4 -100 {y} -80 {y} {{}}\nT {{{pin}}} -75 {y - 6} 0 0 0.2 0.2 {{}}\n")
         else:
-            y = 10 + 20 * right.index((pin, direction))
             sym += (f"B 5 97.5 {y - 2.5} 102.5 {y + 2.5} {{name={pin} dir={direction}}}\n"
                     f"L 4 80 {y} 100 {y} {{}}\nT {{{pin}}} 75 {y - 6} 0 1 0.2 0.2 {{}}\n")
     sym += f"T {{@symname}} -40 {bottom + 5} 0 0 0.25 0.25 {{}}\nT {{@name}} -40 -30 0 0 0.25 0.25 {{}}\n"
     (HERE / f"{cell}.sym").write_text(sym)
+
+
+def schematic(cell, pins, devices, notes=()):
+    text = header("scripts/rail_candidate.py", pins, notes, -300)
+    for index, entry in enumerate(devices):
+        x = 260 + 260 * (index % 8)
+        y = 260 * (index // 8)
+        text += device(*entry, x, y)
+    (HERE / f"{cell}.sch").write_text(text)
+    symbol(cell, pins)
 
 
 # RAIL BIAS
