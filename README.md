@@ -30,24 +30,24 @@ Every figure here comes from the CI run of commit abcf839 (`.ci/run` in a clean 
 | startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met |
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 49.0 | 46.3 | 45.3 | met; the sine runs from time zero, and at ss_cold three more EN rise times read 39.1 to 44.5 dB outside CI (design notes, Circuit against the model) |
 | power | power.power_mw, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.2 mW max | 3.239 | | | missed at 0 V by 0.039 mW (3.008 and 3.023 mW at -0.4 and +0.4 V); the next ring takes it, with 3.0 mW as the design target (pending: traphos:spec:power; design notes, Power bench) |
-| snr | model.snr_db, an estimate with noise | 49 dB min | 52.3 | 50.9 | 52.9 | met at the three sign-off corners, with the stage noise read above the transition band (design notes, Stage jitter); the slow and hot row below misses |
-| snr_slow_hot | model.snr_db at ss, 1.08 V, 3.0 V and 125 C | 49 dB min | | 46.67 | | missed by 2.33 dB (49.60 dB without noise), where the ring reads 13.3 codes/V (pending: traphos:spec:snr_slow_hot) |
-| sndr_slow_hot | model.sndr_db at ss, 1.08 V, 3.0 V and 125 C | 38 dB min | | 39.29 | | met (same run) |
-| sndr | model.sndr_db, an estimate with noise | 38 dB min | 42.6 | 40.0 | 41.4 | met |
-| sndr_stretch | model.sndr_db | 45 dB min | 42.6 | 40.0 | 41.4 | stretch, missed (pending: sndr_stretch) |
-| gain_agreement | codes.gain_error_pct | 3% max | -1.40 | -1.82 | -1.89 | met |
+| snr | model.snr_db, an estimate with noise | 49 dB min | 52.4 | 51.3 | 53.0 | met at the three sign-off corners, with the stage noise read above the transition band under a ring node's load and the slew measured on the loop nodes (design notes, Stage jitter, Stage load and slew); the slow and hot row below misses |
+| snr_slow_hot | model.snr_db at ss, 1.08 V, 3.0 V and 125 C | 49 dB min | | 47.74 | | missed by 1.26 dB (49.37 dB without noise), where the ring reads 13.3 codes/V (pending: traphos:spec:snr_slow_hot) |
+| sndr_slow_hot | model.sndr_db at ss, 1.08 V, 3.0 V and 125 C | 38 dB min | | 39.74 | | met (same run) |
+| sndr | model.sndr_db, an estimate with noise | 38 dB min | 46.0 | 43.2 | 48.2 | met, with the model's curves read after the ring bias settles (design notes, Model curves) |
+| sndr_stretch | model.sndr_db | 45 dB min | 46.0 | 43.2 | 48.2 | stretch, met at tt and ff_hot, missed at ss_cold (pending: sndr_stretch) |
+| gain_agreement | codes.gain_error_pct | 3% max | -0.35 | -0.17 | -0.24 | met |
 | encoder_bench | encoder.failures | 0 | 0 | | | met (the RTL has no corner) |
 | encoder_reset | reset.unknown_outputs | 0 | 0 | | | met |
 | encoder_routing | flow.route_violations | 0 | 0 | | | met |
 | encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.076, 0.063 | | | met, with the QA/QB settling at 1.0 ns (QA/QB setup slack 0.123 ns at slow) |
 
-The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 40.2, 39.8 and 42.4 dB at tt, ss_cold and ff_hot, -8.82, -6.54 and -2.84 dB from convert's figures. The project's goals of 3 dB either way are missed at tt and ss_cold, because the model is pessimistic at -6 dBFS (pending: traphos:goals:convert_difference_tt_db and _ss_cold_db).
+The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 43.3, 39.1 and 49.5 dB at tt, ss_cold and ff_hot, -5.63, -7.19 and +4.23 dB from convert's figures. The project's goals of 3 dB either way are missed at all three corners. One 128-sample record is one draw of the quantization pattern, and an ideal quantizer from the same curves reads 44.6 to 49.2 dB over 20 start fractions of the tt record, so the start state alone moves the figure by more than 3 dB (pending: traphos:goals:convert_difference_*; design notes, Model curves).
 
 Rows of the project's own configuration:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| gain_agreement_low | codes.gain_error_pct | -3% min | -1.40 | -1.82 | -1.89 | met |
+| gain_agreement_low | codes.gain_error_pct | -3% min | -0.35 | -0.17 | -0.24 | met |
 | encoder_replay | encoder.replay_mismatches | 0 | 0 | | | met |
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
@@ -76,7 +76,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `make convert` | Netlists the leaf cells, draws and extracts the ring, and runs the whole macro converting a -6 dBFS sine at tt, decoded at 500 MS/s, and prints its SNDR and power. It takes about 20 minutes on one core (1,063 s of ngspice analysis for `convert` at tt in the CI run of 2e87d37, with 8 runs sharing 8 cores) |
 | `make rtl` | Builds the encoder's Verilator bench and Icarus reset test into `build/rtl` (the benches' scripts also build them when they run) |
-| `make test` | Builds the same, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the pending list, then runs the CPU yardstick `benches/outside/time20.sp` (20 ns of the first cut's frozen macro) once and prints the CPU account in time20 runs |
+| `make test` | Builds the same, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the pending list, then runs the CPU yardstick `benches/outside/time20.sp` (20 ns of the first cut's frozen macro) once alone and once as one copy per core at the same time, and prints the CPU account in time20 runs under that load, with the count against the alone run beside it |
 
 ## Ports
 

@@ -48,7 +48,7 @@ The three sign-off corners are tt (typical, 1.2 V, 3.3 V, 27 C), ss_cold (slow, 
 
 ## Results
 
-Every figure comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone, 8 cores), except the convert records, the model's copy of them and the sampler settling, which come from the CI run of abcf839, where the sine runs from time zero. The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone, 8 cores), where the convert records run their sine from time zero and the model reads its curves after the ring bias settles. The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -69,10 +69,10 @@ Every figure comes from the CI run of commit e0d63e4 (`.ci/run` in a clean clone
 | Encoder bench failures, every phase, wrap, bubble, overload, EN and reset case | RTL | 0 | 0 | | |
 | Encoder unknown outputs after reset | RTL | 0 | 0 | | |
 | Route violations, setup and hold slack at slow and fast, 5% derate (ns) | routed encoder | 0, 0 min, 0 min | 0, 0.076, 0.063 | | |
-| SNR at -1 dBFS in 15.6 MHz (dB), estimate with noise | model | 49 min | 52.3 | 50.9 | 52.9 |
-| SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 42.6 | 40.0 | 41.4 |
-| Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -1.40 | -1.82 | -1.89 |
-| SNDR of the convert record in the model, noiseless, from the transistor rings' start state (dB) | model | within 3 dB of the transistors' | 40.2 (missed) | 39.8 (missed) | 42.4 |
+| SNR at -1 dBFS in 15.6 MHz (dB), estimate with noise | model | 49 min | 52.4 | 51.3 | 53.0 |
+| SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 46.0 | 43.2 | 48.2 |
+| Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -0.35 | -0.17 | -0.24 |
+| SNDR of the convert record in the model, noiseless, from the transistor rings' start state (dB) | model | within 3 dB of the transistors' | 43.3 (missed) | 39.1 (missed) | 49.5 (missed) |
 
 The 128-sample SNDR record is a draw on the rings' start state. Its sine runs from time zero, and at ss_cold with EN rising at 3.6, 5.2 and 6.8 ns in place of 2 ns it read 39.1, 40.4 and 44.5 dB (outside runs on the sources of abcf839). With EN at 3.6 ns one sampler output settled 1.035 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
 
@@ -94,7 +94,7 @@ One ring as drawn by `layout/ring.tcl` (vco_bias with its common-centroid starve
 
 The model's output spectrum with the -1 dBFS tone at ss_cold, the worst corner for SNR (`scripts/plot_spectrum.py`, from the model bench at ss_cold in the CI run of e2c0549, SNR 50.94 dB). It is drawn from the same 16384 codes as the bench's `snr_db`, without a window. On its scale 0 dBFS is a sine of +-31 codes, the limits of CODE, so at the gain of ss_cold the tone lies at -13.4 dBFS. The harmonics in the band (the second at -61.7 dBFS and the third at -57.0 dBFS) count as neither signal nor noise.
 
-The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.5, 53.2 and 57.7 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 2.3 to 4.8 dB, mostly the ring bias's flicker noise and the stages' jitter (design notes, Real-number model and Stage jitter). At slow and hot (ss, 1.08 V, 3.0 V, 125 C) the model reads 46.67 dB SNR and 39.29 dB SNDR (model bench in the CI run of 16ba8ec, rows snr_slow_hot and sndr_slow_hot).
+The noise estimate, from .noise with flicker at each corner, is held in the model's SNR. Without noise the model reads 55.3, 53.0 and 57.9 dB at -1 dBFS at tt, ss_cold and ff_hot, so the estimated noise costs 1.7 to 4.9 dB, mostly the ring bias's flicker noise. The stage's jitter, with the stage loaded as a ring node and the slew measured on the loop nodes (5.40, 4.40 and 5.95 V/ns), is 132, 90 and 162 fs per transition (design notes, Real-number model, Stage jitter and Stage load and slew). At slow and hot (ss, 1.08 V, 3.0 V, 125 C) the model reads 47.74 dB SNR and 39.74 dB SNDR, with 707 uV rms of bias noise in band referred to the input and 168 fs of jitter (rows snr_slow_hot and sndr_slow_hot, same CI run).
 
 ## Power
 
@@ -128,11 +128,11 @@ The design starts from the standard-cell VCO converter with a back-gate VCO and 
 
 These stand in `signoff/pending` with their reasons:
 
-- The model's SNR at slow process, 1.08 V, 3.0 V and 125 C, 46.67 dB against 49 dB (row snr_slow_hot, model bench in the CI run of e0d63e4). The three sign-off corners meet the snr row.
+- The model's SNR at slow process, 1.08 V, 3.0 V and 125 C, 47.74 dB against 49 dB (row snr_slow_hot). The three sign-off corners meet the snr row.
 - The macro's power at 0 V, 3.24 mW against 3.2 mW, with IBIAS's source counted.
-- The 45 dB stretch SNDR, which the model misses at every corner (40.0 to 42.6 dB).
+- The 45 dB stretch SNDR, which the model meets at tt and ff_hot and misses at ss_cold (43.2 dB).
 - The encoder's power of 4.20 mW against a budget of 1.2 mW.
 - Sampler settling at ss_cold, met in the CI record (0.91 ns) but 1.035 ns with EN rising at 3.6 ns, a draw on metastability.
-- The model's convert record 8.8 and 6.5 dB below the transistors' at tt and ss_cold, against the project's goal of 3 dB: the model is pessimistic at -6 dBFS.
+- The model's convert record -5.6, -7.2 and +4.2 dB from the transistors' at tt, ss_cold and ff_hot, against the project's goal of 3 dB. One 128-sample record is one draw of the quantization pattern, which moves the figure by more than 3 dB.
 - Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
 - Sampler settling in the block testbench at ss with best-case passives (1.10 ns), the tuning window shorter than one slow ring period, and the merged-finger extraction reading about 8% fast.
