@@ -368,7 +368,7 @@ Findings
      - The ``power`` bench converts DC inputs of -0.4, 0 and +0.4 V at tt, each held
        until the ring bias has settled, and the row reads the largest average, IBIAS's
        source included (design notes, Power bench). The design target is 3.0 mW.
-     - ``power`` at tt in every CI run. It reads 3.239 mW at 0 V in the CI run of e0d63e4 (pending: traphos:spec:power).
+     - ``power`` at tt in every CI run. It reads 3.239 mW at 0 V in the CI runs of e0d63e4 and 49ba106 (pending: traphos:spec:power).
    * - R27
      - The SNR row failed at the specification's worst corner: at slow process, 1.08 V,
        3.0 V and 125 C the ring reads 13.3 codes/V and the model 46.67 dB.
@@ -376,7 +376,7 @@ Findings
      - The model rows are locked there too (``snr_slow_hot``, ``sndr_slow_hot``). A ring
        with more slope and less spread is the fix, and it is the next stage of the
        design.
-     - ``model`` at slow and hot in every CI run. 46.67 dB in the CI run of e0d63e4 (pending: traphos:spec:snr_slow_hot).
+     - ``model`` at slow and hot in every CI run. 47.74 dB in the CI run of 49ba106 (pending: traphos:spec:snr_slow_hot).
    * - R28
      - ``convert`` at ss_cold met its row by 0.03 dB, and one EN rise time in four
        missed it, on a netlist that reads the ring about 8% fast.

@@ -17,7 +17,7 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit abcf839 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring. For traphos every failing spec row was on the pending list, but the goals check failed: the two goals that the model misses (convert_difference_tt_db and convert_difference_ss_cold_db) were listed under keys that did not match signoff's item names, and the next commit corrects the keys, on which no whole CI run has been made yet. Its figures equal those of the CI run of e2c0549, except the encoder's setup slack, which moved when the flow took the QA/QB settling at the port table's 1.0 ns, and the convert records, whose sine now runs from time zero (design notes, Circuit against the model). A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-25), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring. For traphos every failing spec row and goal was on the pending list, but the faults check failed: the planted short degeneration is no longer caught by the sndr row it is declared against, since the model reads its curves after the ring bias settles, and the snr row sees it instead (design notes, Planted faults). That miss now stands in the pending list (traphos:faults:short_degeneration), and the commit that lists it has been run through `signoff run signoff/traphos.toml --only faults`, not through a whole CI run. The circuit figures equal those of the CI runs of abcf839 and e0d63e4. The model's figures moved with the settled curves and the loaded noise stage (design notes, Model curves, Stage load and slew). A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Rows of the project's own configuration:
 
 Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.6 codes/V at slow and hot and at fast and cold (outside runs on the sources of 6d2a454, extracted ring; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each (R21).
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 15,229 CPU s in the same CI run, 157.8 runs of the frozen first-cut yardstick (time20 took 97 s), and 17,414 CPU s, 137.3 runs (time20 127 s), in the CI run of a496f9b, the last whole run, which gave the same figures; the budget is 167 (design notes, CPU account). Two CI runs of the same circuits read 151.9 and 143.0 runs, so a count moves by several percent from run to run. The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 31,305 CPU s in the CI run of 49ba106, 196.1 runs of the frozen first-cut yardstick under the same load (time20 took a median of 160 s as eight copies at once, 136 s alone, 230.5 runs against that), over the budget of 167 (design notes, CPU account). The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 
