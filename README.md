@@ -17,7 +17,7 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-25), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring. For traphos every failing spec row and goal was on the pending list, but the faults check failed: the planted short degeneration is no longer caught by the sndr row it is declared against, since the model reads its curves after the ring bias settles, and the snr row sees it instead (design notes, Planted faults). That miss now stands in the pending list (traphos:faults:short_degeneration), and the commit that lists it has been run through `signoff run signoff/traphos.toml --only faults`, not through a whole CI run. The circuit figures equal those of the CI runs of abcf839 and e0d63e4. The model's figures moved with the settled curves and the loaded noise stage (design notes, Model curves, Stage load and slew). A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-25), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring. For traphos every failing spec row and goal was on the pending list, but the faults check failed: the planted short degeneration is no longer caught by the sndr row it is declared against, since the model reads its curves after the ring bias settles, and the snr row sees it instead (design notes, Planted faults). That miss now stands in the pending list (traphos:faults:short_degeneration). The commit that lists it has not been through a whole CI run, and a `signoff run signoff/traphos.toml --only faults` on it was stopped unfinished, because that run first repeats the whole spec. The circuit figures equal those of the CI runs of abcf839 and e0d63e4. The model's figures moved with the settled curves and the loaded noise stage (design notes, Model curves, Stage load and slew). A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
