@@ -1,5 +1,7 @@
 * TRANSCONDUCTOR AND RINGS, WIRED AS IN THE MACRO
-xgm vddh 0 inp inn ibias ia ib ka kb gm
+xgm vddh 0 inp inn ibias starve_a starve_b ka kb gm
+vstarve_a starve_a ia 0
+vstarve_b starve_b ib 0
 xringa vdd 0 ia ka en
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14 pa15
 + na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 na13 na14 na15 ring
@@ -12,8 +14,9 @@ xwire_ka ka 0 cparasitic c=10f
 xwire_kb kb 0 cparasitic c=10f
 
 * SAMPLER CLOCK THROUGH KIT BUFFERS
-* One buffer for each group of 8 samplers, as the clock tree's leaves.
-vclkload clkload 0 pulse(0 {vdd} 0 70p 70p 930p 2n)
+* One buffer for each group of 8 samplers, as the clock tree's leaves. The including deck
+* sets clock_start.
+vclkload clkload 0 pulse(0 {vdd} {clock_start} 70p 70p 930p 2n)
 xclkload0 ckl0 clkload vdrive 0 sg13g2_buf_4
 xclkload1 ckl1 clkload vdrive 0 sg13g2_buf_4
 xclkload2 ckl2 clkload vdrive 0 sg13g2_buf_4

@@ -9,7 +9,8 @@ work on the drawn ring added X1 to X3. A review of the drawn ring, with runs out
 added R20 to R25. The work on the model and on the encoder's power added X4 to X6,
 each a case worked through while the change was made, not an independent review. A
 review of the model, the encoder and the gain work, with runs outside CI, added R26 to
-R33. Each finding is listed below with its failing
+R33. A case found on the whole macro after that review, EN raised right after
+power-up, added R34. Each finding is listed below with its failing
 case, its severity, the fix, and the test or run that covers it. Where the covering part
 is not built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -440,3 +441,9 @@ Findings
        model): 54.09 dB with the sine running, against a median of 55.49 dB for the
        ideal quantizer. Open until the 1024-sample records at tt and at slow and hot
        agree with the model within 2 dB (pending: circuit_against_model).
+   * - R34
+     - EN raised right after a 1 ns supply ramp: the rings wait 318 to 440 ns for the
+       transconductor's mirror gate.
+     - Serious
+     - EN stays low 600 ns after the supplies and IBIAS reach their values.
+     - ``startup``'s supply-ramp case at every corner.

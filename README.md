@@ -21,13 +21,13 @@ Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean 
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ring_fmin | tune.fmin_mhz | 50 MHz min | 108.3 | 86.5 | 119.9 | met |
+| ring_fmin | tune.fmin_mhz | 50 MHz min | 108.3 | 86.5 | 119.9 | met on the merged netlist; Magic's finger-by-finger extraction reads lower (ring_range 99.2, 77.2 and 105.0 MHz) |
 | ring_fmax | tune.fmax_mhz | 450 MHz max | 277.2 | 204.7 | 325.5 | met |
 | linearity | tune.linearity_pct | 2% max | 0.47 | 0.63 | 0.83 | met |
 | linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 0.58 | 0.81 | 0.89 | met |
 | monotonic | codes.min_rise_codes | 1/32 code min | 5.25 | 3.69 | 6.53 | met |
 | offset | codes.offset_codes | reported | 0 | -0.03 | -0.06 | reported |
-| startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met |
+| startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met, timed from EN with the bias settled. The bench also raises EN 600 ns after a 1 ns ramp of both supplies and IBIAS with no initial condition: the rings read 14.25, 15.34 and 12.49 ns, and the starve currents come within 2% of their values 318 to 440 ns after the supplies (`signoff sim signoff/traphos.toml startup --corner C`, outside CI; design notes, Design failures) |
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 49.0 | 46.3 | 45.3 | met; the sine runs from time zero, and at ss_cold three more EN rise times read 39.1 to 44.5 dB outside CI (design notes, Circuit against the model) |
 | power | power.power_mw, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.2 mW max | 3.239 | | | missed at 0 V by 0.039 mW (3.008 and 3.023 mW at -0.4 and +0.4 V); the next ring takes it, with 3.0 mW as the design target (pending: traphos:spec:power; design notes, Power bench) |
 | snr | model.snr_db, an estimate with noise | 49 dB min | 52.4 | 51.3 | 53.0 | met at the three sign-off corners, with the stage noise read above the transition band under a ring node's load and the slew measured on the loop nodes (design notes, Stage jitter, Stage load and slew); the slow and hot row below misses |
@@ -39,7 +39,7 @@ Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean 
 | encoder_bench | encoder.failures | 0 | 0 | | | met (the RTL has no corner) |
 | encoder_reset | reset.unknown_outputs | 0 | 0 | | | met |
 | encoder_routing | flow.route_violations | 0 | 0 | | | met |
-| encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.076, 0.063 | | | met, with the QA/QB settling at 1.0 ns (QA/QB setup slack 0.123 ns at slow) |
+| encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.076, 0.063 | | | met; the QA/QB setup slack is computed with 1.0 ns of settling, which such a bit exceeds (0.123 ns at slow) |
 
 The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 43.3, 39.1 and 49.5 dB at tt, ss_cold and ff_hot, -5.63, -7.19 and +4.23 dB from convert's figures. The project's goals of 3 dB either way are missed at all three corners. One 128-sample record is one draw of the quantization pattern, and an ideal quantizer from the same curves reads 44.6 to 49.2 dB over 20 start fractions of the tt record, so the start state alone moves the figure by more than 3 dB (pending: traphos:goals:convert_difference_*; design notes, Model curves).
 
@@ -51,8 +51,8 @@ Rows of the project's own configuration:
 | encoder_replay | encoder.replay_mismatches | 0 | 0 | | | met |
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
-| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met |
-| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.79 | 0.91 | 0.45 | met, but a draw on metastability at ss_cold: with EN rising at 3.6 ns the record reads 1.035 ns outside CI (three attempts recorded; design notes, Metastability at ss_cold) |
+| ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met on the merged netlist; Magic's finger-by-finger extraction reads lower (ring_range 99.2, 77.2 and 105.0 MHz) |
+| sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.79 | 0.91 | 0.45 | met in the CI record, but a bit whose ring stage crosses at the sampling edge settles later than 1.0 ns in records at ss_cold and at slow and hot (1.649 ns in one ss_cold record). Either value of that bit is a valid word (three attempts recorded; design notes, Metastability at ss_cold) |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
 | clock_skew_ckm, clock_skew_ckmb | clkbuf.ckm_skew_ps, ckmb_skew_ps | 15 ps max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 | met |
 | clock_overlap | clkbuf.overlap_ps | 30 ps max | 9.3 | 23.8 | 0 | met |
@@ -87,9 +87,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | VSS | ground | | Common ground and substrate |
 | INP, INN | in | analog | INP minus INN of -0.4 to +0.4 V full scale at 1.0 V common mode, from 200 ohm per side. Up to 2 V of difference must not fold back |
 | IBIAS | in | VDDH | 10 uA sourced into the pin |
-| EN | in | VDD | High runs the converter. Must be low while either supply ramps, and low for at least 10 ns each time it falls |
+| EN | in | VDD | High runs the converter. Must be low while either supply ramps and for at least 600 ns after both supplies and IBIAS reach their values, and low for at least 10 ns each time it falls |
 | CLK | in | VDD | 500 MHz, 45 to 55% duty, edges of 50 to 100 ps, without gaps while EN is high |
-| QA[15:0], QB[15:0] | out | VDD | Sampler outputs of rings A and B, each through a buffer inside its sampler, for a route of about 30 fF to the encoder. They change after CLK falls, settle within 1.0 ns and hold until the next fall |
+| QA[15:0], QB[15:0] | out | VDD | Sampler outputs of rings A and B, each through a buffer inside its sampler, for a route of about 30 fF to the encoder. They change after CLK falls and settle within 1.0 ns, except a bit whose ring stage crosses at the sampling edge, which at slow process can settle later (1.649 ns in one ss_cold record). Either value of that bit is a valid word. They hold until the next fall |
 | RST_N | in | VDD | Encoder reset, asserted asynchronously and released synchronously to CLK by its driver |
 | CODE[5:0] | out | VDD | Encoder output, two's complement, one word per CLK cycle, registered on the third rising edge after the edge that registers QA and QB |
 | VALID | out | VDD | Low after reset, while EN is low, and until 10 samples of start-up and the pipeline are complete |
@@ -106,7 +106,7 @@ Bit i of QA is 1 when stage i of ring A had its p output above its n output at t
 | `benches/` | ngspice testbenches and their decoding scripts. `benches/encoder/` holds the encoder's Verilator bench and Icarus reset test, `benches/blocks/` the block testbenches, `benches/outside/` the runs made outside CI and the CPU yardstick, whose netlist `benches/outside/yardstick/first_cut.spice` is generated |
 | `model/` | The real-number SystemVerilog model and its Verilator bench |
 | `rtl/` | The encoder, `encoder.sv` |
-| `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR, SNR and line fits, ring curves, noise rows and the model runner |
+| `traphos/` | Measurement code: raw-file reader, phase decoder, SNDR, SNR and line fits, ring curves, settling time, noise rows and the model runner |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `layout/` | `ring.tcl`, the Magic script that draws one ring, and `ring_png.py`, which draws `doc/ring_layout.png` from its GDS |
 | `scripts/` | `merge_fingers.py` (merges the extracted ring's fingers for the macro benches), `cpu_account.py` (CPU account of a sign-off run), `freeze_yardstick.py` (writes the first cut's frozen netlist for the CPU yardstick from commit 94a68e1), `plot_convert.py`, `plot_tune.py` and `plot_spectrum.py` (the datasheet's curves) |

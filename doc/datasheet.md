@@ -24,7 +24,7 @@ The macro (transconductor, two rings, 32 samplers and the clock buffer) is the a
 | VSS | ground | | Common ground and substrate |
 | INP, INN | in | analog | Differential input, +-0.4 V full scale at 1.0 V common mode, from 200 ohm per side. Up to 2 V of difference reads as overload and never folds back |
 | IBIAS | in | VDDH | 10 uA reference current sourced into the pin |
-| EN | in | VDD | High runs the converter. Low while either supply ramps, and low for at least 10 ns each time it falls |
+| EN | in | VDD | High runs the converter. Must be low while either supply ramps and for at least 600 ns after both supplies and IBIAS reach their values, and low for at least 10 ns each time it falls |
 | CLK | in | VDD | 500 MHz sample clock |
 | QA[15:0], QB[15:0] | out | VDD | Sampler outputs of rings A and B, each through a buffer, for a route of about 30 fF to the encoder. They change after CLK falls and hold until the next fall |
 | RST_N | in | VDD | Encoder reset, asserted asynchronously and released synchronously to CLK by its driver |
@@ -52,16 +52,16 @@ Every figure comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Lowest ring frequency in full scale (MHz) | extracted ring | 50 min | 108.3 | 86.5 | 119.9 |
+| Lowest ring frequency in full scale (MHz), merged netlist; Magic's finger-by-finger extraction reads lower (ring_range 99.2, 77.2 and 105.0 MHz) | extracted ring | 50 min | 108.3 | 86.5 | 119.9 |
 | Highest ring frequency in full scale (MHz) | extracted ring | 450 max | 277.2 | 204.7 | 325.5 |
 | Linearity of the difference frequency (% of span) | extracted ring | 2 max | 0.47 | 0.63 | 0.83 |
 | The same, worst of 5 mismatch samples (% of span) | extracted ring | 2 max | 0.58 | 0.81 | 0.89 |
 | Conversion gain (codes/V), `tune` | extracted ring | | 26.6 | 18.7 | 32.8 |
 | Smallest rise of the mean code between DC levels (codes) | extracted ring | 1/32 min | 5.25 | 3.69 | 6.53 |
 | Zero-input offset (codes), untrimmed | extracted ring | reported | 0 | -0.03 | -0.06 |
-| Start-up to fundamental mode (ns) | extracted ring | 20 max | 14.2 | 15.4 | 12.5 |
+| Start-up to fundamental mode, timed from EN with the bias settled (ns) | extracted ring | 20 max | 14.2 | 15.4 | 12.5 |
 | SNDR of a 128-sample record, -6 dBFS at fs/128 (dB) | extracted ring | 38 min | 49.0 | 46.3 | 45.3 |
-| Sampler output settling after CLK falls (ns) | extracted ring | 1.0 max | 0.79 | 0.91 | 0.45 |
+| Sampler output settling after CLK falls (ns), except a bit whose ring stage crosses at the sampling edge, which at slow process can settle later | extracted ring | 1.0 max | 0.79 | 0.91 | 0.45 |
 | Fast ring at +-0.8 and +-2.0 V (MHz) | extracted ring | 450 max | 286.9 | 210.2 | 341.4 |
 | Starved ring at +-0.8 and +-2.0 V (MHz) | extracted ring | 20 to 45 | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 |
 | Clock skew, CKM and CKMB leaves (ps) | schematic | 15 max | 7.0, 6.9 | 11.0, 10.8 | 4.7, 4.8 |
@@ -73,6 +73,8 @@ Every figure comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone
 | SNDR at -6 dBFS in 15.6 MHz (dB), estimate with noise | model | 38 min, 45 stretch | 46.0 | 43.2 | 48.2 |
 | Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -0.35 | -0.17 | -0.24 |
 | SNDR of the convert record in the model, noiseless, from the transistor rings' start state (dB) | model | within 3 dB of the transistors' | 43.3 (missed) | 39.1 (missed) | 49.5 (missed) |
+
+Start-up is timed from EN with the bias settled. With EN raised 600 ns after a 1 ns ramp of both supplies and IBIAS, both rings reach their fundamental mode 14.25, 15.34 and 12.49 ns after EN at tt, ss_cold and ff_hot, and the starve currents come within 2% of their values 318 to 440 ns after the supplies (the startup bench, run at each corner outside CI). The transconductor's mirror gate settles on the IBIAS mirror alone, so the rings stand still if EN rises before it has.
 
 The 128-sample SNDR record is a draw on the rings' start state. Its sine runs from time zero, and at ss_cold with EN rising at 3.6, 5.2 and 6.8 ns in place of 2 ns it read 39.1, 40.4 and 44.5 dB (outside runs on the sources of abcf839). With EN at 3.6 ns one sampler output settled 1.035 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
 
@@ -132,7 +134,7 @@ These stand in `signoff/pending` with their reasons:
 - The macro's power at 0 V, 3.24 mW against 3.2 mW, with IBIAS's source counted.
 - The 45 dB stretch SNDR, which the model meets at tt and ff_hot and misses at ss_cold (43.2 dB).
 - The encoder's power of 4.20 mW against a budget of 1.2 mW.
-- Sampler settling at ss_cold, met in the CI record (0.91 ns) but 1.035 ns with EN rising at 3.6 ns, a draw on metastability.
+- Sampler settling at slow process. A bit whose ring stage crosses at the sampling edge settles later than 1.0 ns in records at ss_cold and at slow and hot (1.649 ns in one ss_cold record, 0.91 ns in the CI record). Either value of that bit is a valid word.
 - The model's convert record -5.6, -7.2 and +4.2 dB from the transistors' at tt, ss_cold and ff_hot, against the project's goal of 3 dB. One 128-sample record is one draw of the quantization pattern, which moves the figure by more than 3 dB.
 - Conversion gain of 22 codes/V, a design target that ss_cold (18.7) and the slow and hot crossing miss.
-- Sampler settling in the block testbench at ss with best-case passives (1.10 ns), the tuning window shorter than one slow ring period, and the merged-finger extraction reading about 8% fast.
+- Sampler settling in the block testbench at ss with best-case passives (1.10 ns), the tuning window shorter than one slow ring period, and the merged-finger extraction reading about 8% fast, and more than a tenth on the lowest ring at ss_cold and ff_hot.
