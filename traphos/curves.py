@@ -90,6 +90,7 @@ def deck(title, levels, segment=SEGMENT):
         "rinn sourcen inn 200",
         "ven enideal 0 pulse(0 {vdd} 2n 70p 70p 1u 2u)",
         "xendrive en enideal vdrive 0 sg13g2_buf_1",
+        ".param clock_start=0",
         f".include {benches / 'tuning_path.spice'}",
     ]
     for k in range(0, len(preset), 8):

@@ -23,6 +23,7 @@ rinn sourcen inn 200
 ven enideal 0 pulse(0 {vdd} 2n 70p 70p 1u 2u)
 xendrive en enideal vdrive 0 sg13g2_buf_1
 
+.param clock_start=0
 .include ../../../tuning_path.spice
 
 * PRESET STATE
