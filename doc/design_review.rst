@@ -446,4 +446,4 @@ Findings
        transconductor's mirror gate.
      - Serious
      - EN stays low 600 ns after the supplies and IBIAS reach their values.
-     - ``startup``'s supply-ramp case at every corner.
+     - ``startup_ramp`` at every corner, row ``startup_ramp``.

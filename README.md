@@ -27,7 +27,7 @@ Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean 
 | linearity_mismatch | tune.linearity_pct, worst of 5 samples | 2% max | 0.58 | 0.81 | 0.89 | met |
 | monotonic | codes.min_rise_codes | 1/32 code min | 5.25 | 3.69 | 6.53 | met |
 | offset | codes.offset_codes | reported | 0 | -0.03 | -0.06 | reported |
-| startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met, timed from EN with the bias settled. The bench also raises EN 600 ns after a 1 ns ramp of both supplies and IBIAS with no initial condition: the rings read 14.25, 15.34 and 12.49 ns, and the starve currents come within 2% of their values 318 to 440 ns after the supplies (`signoff sim signoff/traphos.toml startup --corner C`, outside CI; design notes, Design failures) |
+| startup | startup.fundamental_ns | 20 ns max | 14.2 | 15.4 | 12.5 | met, timed from EN with the bias settled; the row startup_ramp below starts the macro from a supply ramp |
 | conversion_typical, conversion | convert.sndr_db | 38 dB min | 49.0 | 46.3 | 45.3 | met; the sine runs from time zero, and at ss_cold three more EN rise times read 39.1 to 44.5 dB outside CI (design notes, Circuit against the model) |
 | power | power.power_mw, worst of DC inputs -0.4, 0 and +0.4 V, IBIAS's source counted | 3.2 mW max | 3.239 | | | missed at 0 V by 0.039 mW (3.008 and 3.023 mW at -0.4 and +0.4 V); the next ring takes it, with 3.0 mW as the design target (pending: traphos:spec:power; design notes, Power bench) |
 | snr | model.snr_db, an estimate with noise | 49 dB min | 52.4 | 51.3 | 53.0 | met at the three sign-off corners, with the stage noise read above the transition band under a ring node's load and the slew measured on the loop nodes (design notes, Stage jitter, Stage load and slew); the slow and hot row below misses |
@@ -51,6 +51,7 @@ Rows of the project's own configuration:
 | encoder_replay | encoder.replay_mismatches | 0 | 0 | | | met |
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
+| startup_ramp | startup_ramp.fundamental_ns | 20 ns max | 14.25 | 15.34 | 12.49 | met: EN raised 600 ns after a 1 ns ramp of both supplies and IBIAS with no initial condition, at -0.4 and +0.4 V; the starve currents come within 2% of their values 318 to 440 ns after the supplies (the same case inside startup in the CI run of 78d0bc8; design notes, Design failures) |
 | ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met on the merged netlist; Magic's finger-by-finger extraction reads lower (ring_range 99.2, 77.2 and 105.0 MHz) |
 | sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.79 | 0.91 | 0.45 | met in the CI record, but a bit whose ring stage crosses at the sampling edge settles later than 1.0 ns in records at ss_cold and at slow and hot (1.649 ns in one ss_cold record). Either value of that bit is a valid word (three attempts recorded; design notes, Metastability at ss_cold) |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
