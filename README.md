@@ -17,7 +17,7 @@ The analog macro (transconductor, two rings, 32 samplers and the clock buffer) i
 
 ## Results
 
-Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-25), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring. For traphos every failing spec row and goal was on the pending list, but the faults check failed: the planted short degeneration is no longer caught by the sndr row it is declared against, since the model reads its curves after the ring bias settles, and the snr row sees it instead (design notes, Planted faults). That miss now stands in the pending list (traphos:faults:short_degeneration). The commit that lists it has not been through a whole CI run, and a `signoff run signoff/traphos.toml --only faults` on it was stopped unfinished, because that run first repeats the whole spec. The circuit figures equal those of the CI runs of abcf839 and e0d63e4. The model's figures moved with the settled curves and the loaded noise stage (design notes, Model curves, Stage load and slew). A row marked pending stands in `signoff/pending` with its reason.
+Every figure here comes from the CI run of commit f93ecb3 (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-25), with the drawn ring extracted (capacitance only, fingers merged by `make extract`) for both rings and the other blocks on their schematics. That run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for traphos, with every failing spec row, goal and planted fault on the pending list. The planted short degeneration is no longer caught by the sndr row it is declared against, since the model reads its curves after the ring bias settles, and the snr row sees it instead (design notes, Planted faults; pending: traphos:faults:short_degeneration). The circuit and model figures equal those of the CI run of 49ba106, and the circuit figures those of abcf839 and e0d63e4. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure here comes from the CI run of commit 49ba106 (`.ci/run` in a clean 
 | encoder_routing | flow.route_violations | 0 | 0 | | | met |
 | encoder_setup, encoder_hold | flow.setup_slack_ns, hold_slack_ns, worst of slow and fast with a 5% derate | 0 ns min | 0.076, 0.063 | | | met; the QA/QB setup slack is computed with 1.0 ns of settling, which such a bit exceeds (0.123 ns at slow) |
 
-The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.85 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 43.3, 39.1 and 49.5 dB at tt, ss_cold and ff_hot, -5.63, -7.19 and +4.23 dB from convert's figures. The project's goals of 3 dB either way are missed at all three corners. One 128-sample record is one draw of the quantization pattern, and an ideal quantizer from the same curves reads 44.6 to 49.2 dB over 20 start fractions of the tt record, so the start state alone moves the figure by more than 3 dB (pending: traphos:goals:convert_difference_*; design notes, Model curves).
+The model's figures carry noise estimated from .noise and are estimates (design notes, Real-number model). The encoder's power at typical reads 4.20 mW from the flow, with the activity of the tt convert record replayed on the routed netlist (5.82 mW vectorless), against a budget of 1.2 mW (same CI run; pending: encoder_power). The model converts convert's record too, from the transistor rings' phases at its first sample and without noise, as the transistor transient has none, and reads 43.3, 39.1 and 49.5 dB at tt, ss_cold and ff_hot, -5.63, -7.19 and +4.23 dB from convert's figures. The project's goals of 3 dB either way are missed at all three corners. One 128-sample record is one draw of the quantization pattern, and an ideal quantizer from the same curves reads 44.6 to 49.2 dB over 20 start fractions of the tt record, so the start state alone moves the figure by more than 3 dB (pending: traphos:goals:convert_difference_*; design notes, Model curves).
 
 Rows of the project's own configuration:
 
@@ -51,7 +51,7 @@ Rows of the project's own configuration:
 | encoder_replay | encoder.replay_mismatches | 0 | 0 | | | met |
 | overload_fast | overload.overload_fast_mhz | 450 MHz max | 286.9 | 210.2 | 341.4 | met |
 | overload_starved_low, overload_starved_high | overload.overload_starved_min_mhz, _max_mhz | 20 to 45 MHz | 34.9 to 37.1 | 31.5 to 32.6 | 33.3 to 34.4 | met, and at the ff and wcs crossing (design notes, Crossing runs) |
-| startup_ramp | startup_ramp.fundamental_ns | 20 ns max | 14.25 | 15.34 | 12.49 | met: EN raised 600 ns after a 1 ns ramp of both supplies and IBIAS with no initial condition, at -0.4 and +0.4 V; the starve currents come within 2% of their values 318 to 440 ns after the supplies (the same case inside startup in the CI run of 78d0bc8; design notes, Design failures) |
+| startup_ramp | startup_ramp.fundamental_ns | 20 ns max | 14.25 | 15.34 | 12.49 | met: EN raised 600 ns after a 1 ns ramp of both supplies and IBIAS with no initial condition, at -0.4 and +0.4 V; the starve currents come within 2% of their values 318 to 440 ns after the supplies (design notes, Design failures) |
 | ring_in_range_low | tune.fmin_mhz | 70 MHz min | 108.3 | 86.5 | 119.9 | met on the merged netlist; Magic's finger-by-finger extraction reads lower (ring_range 99.2, 77.2 and 105.0 MHz) |
 | sampler_settling | convert.qa_settle_ns | 1.0 ns max | 0.79 | 0.91 | 0.45 | met in the CI record, but a bit whose ring stage crosses at the sampling edge settles later than 1.0 ns in records at ss_cold and at slow and hot (1.649 ns in one ss_cold record). Either value of that bit is a valid word (three attempts recorded; design notes, Metastability at ss_cold) |
 | decoded | convert.decode_errors | 0 | 0 | 0 | 0 | met |
@@ -60,7 +60,7 @@ Rows of the project's own configuration:
 
 Conversion gain from `tune`: 26.6, 18.7 and 32.8 codes/V at tt, ss_cold and ff_hot (26.8, 18.9 and 33.0 from `codes`), against a design target of 22 codes/V that ss_cold misses, and 13.3 and 40.6 codes/V at slow and hot and at fast and cold (outside runs on the sources of 6d2a454, extracted ring; pending: conversion_gain; design notes, Conversion gain). The sampler outputs now leave through a buffer and drive a 30 fF route each (R21).
 
-The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 31,305 CPU s in the CI run of 49ba106, 196.1 runs of the frozen first-cut yardstick under the same load (time20 took a median of 160 s as eight copies at once, 136 s alone, 230.5 runs against that), over the budget of 167 (design notes, CPU account). The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
+The drawn ring, judged by `signoff run signoff/ring.toml` on Magic's finger-by-finger extraction in the same CI run: SIGNOFF PASS, with DRC and LVS clean, area 14,930 um2, 1,532 fF of wiring, and `ring_range` at 18.5 and 85.5 uA (limits 50 to 450 MHz) reading 99.2 and 256.6 MHz at tt, 77.2 and 190.1 MHz at ss_cold and 105.0 and 300.4 MHz at ff_hot. One sign-off run of both configurations cost 28,961 CPU s in the CI run of f93ecb3, 207.1 runs of the frozen first-cut yardstick under the same load (time20 took a median of 140 s as eight copies at once, 156 s alone, 185.2 runs against that), over the budget of 167 (design notes, CPU account). Of that, `startup_ramp` took 3,549 CPU s, 25.4 runs. The block benches at the crossings and the macro's tune, overload and startup at the crossings ran outside CI (design notes, Crossing runs).
 
 ![drawn ring](doc/ring_layout.png)
 

@@ -48,7 +48,7 @@ The three sign-off corners are tt (typical, 1.2 V, 3.3 V, 27 C), ss_cold (slow, 
 
 ## Results
 
-Every figure comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone, 8 cores), where the convert records run their sine from time zero and the model reads its curves after the ring bias settles. The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+Every figure comes from the CI run of commit f93ecb3 (`.ci/run` in a clean clone, 8 cores), where the convert records run their sine from time zero and the model reads its curves after the ring bias settles. The ring is Magic's extraction of the drawn ring (capacitance only, fingers merged) for both rings, and the other blocks are schematics with junction areas and estimated wire loads. Where a row says model, the real-number model (`model/traphos_model.sv` under Verilator) gives it from the extracted transconductor-and-ring curves of the same corner, and its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Every figure comes from the CI run of commit 49ba106 (`.ci/run` in a clean clone
 | Gain agreement, model against transistors (%) | model, extracted ring | 3 max | -0.35 | -0.17 | -0.24 |
 | SNDR of the convert record in the model, noiseless, from the transistor rings' start state (dB) | model | within 3 dB of the transistors' | 43.3 (missed) | 39.1 (missed) | 49.5 (missed) |
 
-Start-up is timed from EN with the bias settled. With EN raised 600 ns after a 1 ns ramp of both supplies and IBIAS, both rings reach their fundamental mode 14.25, 15.34 and 12.49 ns after EN at tt, ss_cold and ff_hot, and the starve currents come within 2% of their values 318 to 440 ns after the supplies (the supply-ramp case, CI run of 78d0bc8). The transconductor's mirror gate settles on the IBIAS mirror alone, so the rings stand still if EN rises before it has.
+Start-up is timed from EN with the bias settled. With EN raised 600 ns after a 1 ns ramp of both supplies and IBIAS, both rings reach their fundamental mode 14.25, 15.34 and 12.49 ns after EN at tt, ss_cold and ff_hot, and the starve currents come within 2% of their values 318 to 440 ns after the supplies (row startup_ramp in the same CI run). The transconductor's mirror gate settles on the IBIAS mirror alone, so the rings stand still if EN rises before it has.
 
 The 128-sample SNDR record is a draw on the rings' start state. Its sine runs from time zero, and at ss_cold with EN rising at 3.6, 5.2 and 6.8 ns in place of 2 ns it read 39.1, 40.4 and 44.5 dB (outside runs on the sources of abcf839). With EN at 3.6 ns one sampler output settled 1.035 ns after its edge, because the master latch regenerates slowly at 1.08 V and -40 C when a ring crossing meets the sampling edge. That row is listed below.
 
